@@ -1,0 +1,19 @@
+Liftia output offset with the offset loop closed
+
+.include ../cells/liftia.spice
+.include ../cells/la_input.spice
+.include fixture.inc
+.param iavg=100u
+
+vdd vdd 0 {vdd}
+vddload vddload 0 {vdd}
+xdut pd outp outn ibias vdd 0 liftia
+iphoto 0 phj dc {iavg}
+
+.control
+op
+let vos_mv = (v(outp) - v(outn)) * 1000
+let vcm = (v(outp) + v(outn)) / 2
+print vos_mv vcm
+.endc
+.end

@@ -1,0 +1,116 @@
+Liftia offset-loop integrator block bench
+
+.param vdd=1.8
+.param vcm=0.85
+.param vdrain=0.6
+.param vctl=0.8
+.csparam zt_hi=3k
+.csparam zt_lo=2k
+
+* run the bias block on its own supply
+vbias vddb 0 {vdd}
+ibench 0 ibias 10u
+rshunt ibias 0 10meg
+xbias ibias vbn vbnc vbd vddb 0 tia_bias
+
+* place the block with ctl and sg joined as in the product
+vdut vdda 0 {vdd}
+xdut senp senn ctl ctl drain vbn vbnc vdda 0 tia_offset
+
+* hold the sink drain as the next stage does
+vdrain dsrc 0 {vdrain}
+rdrain dsrc drain 10
+
+* drive the inputs differentially through 1 kohm each
+* A DC-only servo through the 1 F capacitor adds ctl - vctl to senn, so the operating point holds ctl at
+* vctl while every AC analysis sees the open loop.
+vcm cm 0 {vcm}
+vacp acp cm dc 0 ac 0.5
+vacn acn cm dc 0 ac 0.5 180
+vset set 0 {vctl}
+eerr err 0 ctl set 1
+rlp err lp 1g
+clp lp 0 1
+esum sn acn lp 0 1
+rsrcp acp senp 1k
+rsrcn sn senn 1k
+
+.control
+save all @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+
+* measure the operating point
+op
+let supply_ua = -1e6*i(vdut)
+let offset_mv = 1e3*(v(senp) - v(senn))
+echo "supply_ua = $&supply_ua"
+echo "offset_mv = $&offset_mv"
+
+* sweep the sink through the OTA, drain at 0.6 V
+dc vset 0.4 1.3 0.002
+let isink = -i(vdrain)
+let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let gm_sink = deriv(isink)/deriv(v(ctl))
+meas dc sg_lo find v(ctl) when isink=35u
+meas dc margin_lo find margin when isink=35u
+meas dc gm_lo find gm_sink when isink=35u
+meas dc sg_hi find v(ctl) when isink=230u
+meas dc margin_hi find margin when isink=230u
+meas dc gm_hi find gm_sink when isink=230u
+let m_lo = 1e3*margin_lo
+let m_hi = 1e3*margin_hi
+let g_lo = 1e6*gm_lo
+let g_hi = 1e6*gm_hi
+set gmlo = $&gm_lo
+set gmhi = $&gm_hi
+echo "sink_sg_35u_v = $&sg_lo"
+echo "sink_margin_35u_mv = $&m_lo"
+echo "sink_gm_35u_us = $&g_lo"
+echo "sink_sg_230u_v = $&sg_hi"
+echo "sink_margin_230u_mv = $&m_hi"
+echo "sink_gm_230u_us = $&g_hi"
+
+* measure the open loop
+ac dec 20 1m 1g
+let gain = v(ctl)/(v(senp) - v(senn))
+let gain_db = db(gain)
+let phase_deg = cph(gain)*180/pi
+meas ac gain_dc_db find gain_db at=1m
+meas ac fu_hz when gain_db=0
+meas ac phase_fu find phase_deg when gain_db=0
+let pm = 180 + phase_fu
+echo "gain_db = $&gain_dc_db"
+echo "fu_hz = $&fu_hz"
+echo "pm_deg = $&pm"
+
+* estimate the offset loop as Zt(DC) times sink gm times the open loop
+* The front end is taken as flat here, so its own poles are not in these figures.
+let loop_hi_db = db(zt_hi*$gmhi*gain)
+let loop_lo_db = db(zt_lo*$gmlo*gain)
+meas ac fc_hi when loop_hi_db=0
+meas ac phase_hi find phase_deg when loop_hi_db=0
+meas ac fc_lo when loop_lo_db=0
+meas ac phase_lo find phase_deg when loop_lo_db=0
+let pm_hi = 180 + phase_hi
+let pm_lo = 180 + phase_lo
+echo "loop_fc_230u_est_hz = $&fc_hi"
+echo "loop_pm_230u_est_deg = $&pm_hi"
+echo "loop_fc_35u_est_hz = $&fc_lo"
+echo "loop_pm_35u_est_deg = $&pm_lo"
+
+* repeat the sweep at the lowest drain level, 0.5 V
+alter vdrain dc = 0.5
+dc vset 0.4 1.3 0.002
+let isink = -i(vdrain)
+let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+meas dc margin_lo5 find margin when isink=35u
+meas dc margin_hi5 find margin when isink=230u
+meas dc imax find isink when margin=50m
+let m_lo5 = 1e3*margin_lo5
+let m_hi5 = 1e3*margin_hi5
+let imax_ua = 1e6*imax
+echo "sink_margin_35u_d05_mv = $&m_lo5"
+echo "sink_margin_230u_d05_mv = $&m_hi5"
+echo "sink_max_d05_ua = $&imax_ua"
+.endc
+
+.end

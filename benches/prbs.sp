@@ -1,0 +1,19 @@
+Liftia PRBS7 eye at 1 Gb/s
+
+.include ../cells/liftia.spice
+.include ../cells/la_input.spice
+.include fixture.inc
+.include prbs7_source.inc
+.param iavg=100u ipp=50u
+
+vdd vdd 0 {vdd}
+vddload vddload 0 {vdd}
+xdut pd outp outn ibias vdd 0 liftia
+
+.control
+* 20-bit lead-in and one measured period from the mean, noiseless
+save v(outp) v(outn)
+tran 5p 155n 0 5p
+write prbs.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,21 @@
+Liftia supply power
+
+.include ../cells/liftia.spice
+.include ../cells/la_input.spice
+.include fixture.inc
+.param iavg=100u
+
+vdd vdd 0 {vdd}
+vddload vddload 0 {vdd}
+xdut pd outp outn ibias vdd 0 liftia
+iphoto 0 phj dc {iavg}
+
+.control
+* the front end's own supply, the load's excluded
+tran 1n 200n
+let pvdd = -i(vdd) * {vdd}
+meas tran pavg avg pvdd from=100n to=200n
+let power_mw = pavg * 1000
+print power_mw
+.endc
+.end

@@ -1,0 +1,28 @@
+* Liftia front end top
+
+.include tia_bias.spice
+.include tia_core.spice
+.include tia_buffer.spice
+.include tia_offset.spice
+
+.subckt liftia_open pd outp outn boostm cgatem boostr cgater ctl sg ibias vdd vss
+
+* bias
+xbias ibias vbn vbnc vbd vdd vss tia_bias
+
+* input stages and post-amplifier
+xcore pd boostm cgatem boostr cgater rep postp postn vbn vbd vdd vss tia_core
+
+* replica filter, about 40 MHz with the replica load
+xcf rep vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+
+* output followers
+xbuf postp postn outp outn vbn vdd vss tia_buffer
+
+* offset loop, sinking at the main input
+xoffset outp outn ctl sg pd vbn vbnc vdd vss tia_offset
+.ends liftia_open
+
+.subckt liftia pd outp outn ibias vdd vss
+xopen pd outp outn boost boost boostr boostr sg sg ibias vdd vss liftia_open
+.ends liftia
