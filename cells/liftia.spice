@@ -21,6 +21,13 @@ xbuf postp postn outp outn vbn vdd vss tia_buffer
 
 * offset loop, sinking at the main input
 xoffset outp outn ctl sg pd vbn vbnc vdd vss tia_offset
+
+* estimated wire loads between blocks
+cwpostp postp vss 10f
+cwpostn postn vss 10f
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+cwsg sg vss 5f
 .ends liftia_open
 
 .subckt liftia pd outp outn ibias vdd vss

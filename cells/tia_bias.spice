@@ -10,13 +10,15 @@ xmpull vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * PMOS mirror, 10 uA a unit
 * Every branch below is fed from the bench current through plain mirrors, so there is no zero-current state at power-up.
 xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpn vbnraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpn1 vbnraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpn2 vbnraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmpc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmpd1 vbdraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmpd2 vbdraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* distributed NMOS reference
-xmvbn vbnraw vbnraw vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* distributed NMOS reference, 20 uA
+* Every vbn mirror is a multiple of w=2 l=0.5 per 10 uA; the reference is two units wide to keep narrow-width error out of the ratio.
+xmvbn vbnraw vbnraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate, one overdrive above vbn
 * a quarter of the unit W/L doubles the overdrive

@@ -3,14 +3,14 @@
 .subckt tia_buffer inp inn outp outn vbn vdd vss
 
 * followers in an isolated p-well, body on source
-xm1 vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xm1 vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
 * p-well to deep n-well junctions, estimated
 * The kit's pw2dn diode stops ngspice's transient at this area (its series resistance scales to picoohms),
-* so its small-signal capacitance at 0.9 V reverse bias, typical corner, 120 um2 and 44 um, stands in.
-cpw1 outp vdd 47f
-cpw2 outn vdd 47f
+* so its small-signal capacitance at 0.9 V reverse bias, typical corner, 140 um2 and 48 um, stands in.
+cpw1 outp vdd 55f
+cpw2 outn vdd 55f
 
 * sinks, 30 units of 10 uA each
 xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6

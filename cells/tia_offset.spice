@@ -23,9 +23,8 @@ xm3 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 p
 xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias the tail
-* Two stacked w=0.6 devices at the unit length make 0.15 units, 1.5 uA.
-xmt1 tail vbn tmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
-xmt2 tmid vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* W/L of 0.6 is 0.15 of the unit, 1.5 uA
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
 * drive the output
 * current density matched to the load, so o1 sits within 30 mV of d2 and the systematic offset stays under 0.2 mV

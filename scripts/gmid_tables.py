@@ -19,10 +19,18 @@ REPO = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 LIBRARY = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 
-DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n"}
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (-40, 27, 85)
-LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
+
+# Sweep lengths per device. The pfet_01v8_lvt model has no bins under L = 0.35 um, so its list starts there.
+FULL_LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0)
+LENGTHS = {
+    "nfet_01v8": FULL_LENGTHS,
+    "pfet_01v8": FULL_LENGTHS,
+    "nfet_01v8_lvt": FULL_LENGTHS,
+    "pfet_01v8_lvt": (0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0),
+}
 WIDTH = 5.0
 SUPPLY = 1.8
 VDS = 0.9
@@ -90,6 +98,7 @@ def vector_names(index):
 def sweep_deck(device, corner, temp, data_name):
     sign = 1 if DEVICES[device] == "n" else -1
     rail = 0.0 if sign > 0 else SUPPLY
+    lengths = LENGTHS[device]
     lines = [
         f"gm/ID sweep {device} {corner} {temp} C",
         f".lib {LIBRARY} {corner}",
@@ -104,7 +113,7 @@ def sweep_deck(device, corner, temp, data_name):
     # Pair each length with a gate-driven and a drain-driven copy. gm, gds and cgg are taken from AC
     # currents at the pins because the model's own gm and cgg leave out the source and drain
     # resistance and the overlap capacitance, which moves them by up to 40 % at L = 0.15 um.
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(lengths):
         size = f"w={WIDTH} l={length} nf=1 {junctions(WIDTH)}"
         lines += [
             f"vmg{index} ga ga{index} 0",
@@ -113,7 +122,7 @@ def sweep_deck(device, corner, temp, data_name):
             f"vmb{index} db db{index} 0",
             f"xb{index} db{index} gb s s sky130_fd_pr__{device} {size}",
         ]
-    lines.append(".save " + " ".join(f"vm{kind}{index}#branch" for index in range(len(LENGTHS)) for kind in "gdb"))
+    lines.append(".save " + " ".join(f"vm{kind}{index}#branch" for index in range(len(lengths)) for kind in "gdb"))
 
     # Step the bias and take one AC point at each step
     omega = 2 * math.pi * FREQUENCY
@@ -129,7 +138,7 @@ def sweep_deck(device, corner, temp, data_name):
         "  let vgsnow = $bias",
     ]
     written = ["vgsnow"]
-    for index in range(len(LENGTHS)):
+    for index in range(len(lengths)):
         model = model_path(device, f"xa{index}")
         lines += [f"  let {name}{index} = {model}[{name}]" for name in OPERATING]
         lines += [
@@ -176,9 +185,9 @@ def run_ngspice(run_dir, stem, deck):
     return data_path
 
 
-def read_data(path, stem, sign):
+def read_data(path, stem, sign, lengths):
     # Expect the frequency, the bias and every vector of every length on each line
-    width = 2 + len(LENGTHS) * (len(OPERATING) + len(SMALL_SIGNAL))
+    width = 2 + len(lengths) * (len(OPERATING) + len(SMALL_SIGNAL))
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
@@ -199,7 +208,7 @@ def read_data(path, stem, sign):
     if np.max(np.abs(data[:, 1] - np.array(sweep_points(sign)))) > 1e-9:
         raise TableError(f"{stem}: bias column does not step from 0 to {sign * SUPPLY} V")
 
-    names = [name for index in range(len(LENGTHS)) for name in vector_names(index)]
+    names = [name for index in range(len(lengths)) for name in vector_names(index)]
     return {name: data[:, 2 + column] for column, name in enumerate(names)}
 
 
@@ -208,13 +217,13 @@ def sweep_job(device, corner, temp, run_dir):
     stem = f"sweep_{device}_{corner}_{temp_tag(temp)}"
     sign = 1 if DEVICES[device] == "n" else -1
     path = run_ngspice(run_dir, stem, sweep_deck(device, corner, temp, f"{stem}.txt"))
-    vectors = read_data(path, stem, sign)
+    vectors = read_data(path, stem, sign, LENGTHS[device])
     vgs = np.abs(np.array(sweep_points(sign)))
 
     # Derive the table columns per length, as magnitudes for the pfet
     rows = []
     worst = 0.0
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(LENGTHS[device]):
         drain = np.abs(vectors[f"id{index}"])
         gm = np.abs(vectors[f"gmt{index}"])
         gds = np.abs(vectors[f"gdst{index}"])
@@ -244,6 +253,11 @@ def sweep_job(device, corner, temp, run_dir):
 
 
 def write_table(folder, device, corner, temp, rows):
+    # Refuse a table whose length column differs from the device's own list
+    expected = [length for length in LENGTHS[device] for _ in range(POINTS)]
+    if [row[0] for row in rows] != expected:
+        raise TableError(f"{device} {corner} {temp} C: rows do not cover L = {LENGTHS[device]} um "
+                         f"with {POINTS} points each")
     path = table_path(folder, device, corner, temp)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -266,8 +280,10 @@ def build(out, run_dir):
     (run_dir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
 
     jobs = [(device, corner, temp) for device in DEVICES for corner in CORNERS for temp in TEMPERATURES]
-    print(f"sweeping {len(jobs)} device/corner/temperature sets, {len(LENGTHS)} lengths each, "
-          f"2 ngspice runs at a time in {run_dir}", flush=True)
+    print(f"sweeping {len(jobs)} device/corner/temperature sets, 2 ngspice runs at a time in {run_dir}",
+          flush=True)
+    for device in DEVICES:
+        print(f"  {device:14s} L = {', '.join(f'{length:g}' for length in LENGTHS[device])} um", flush=True)
 
     # Run the sweeps two at a time
     done = 0
@@ -315,8 +331,11 @@ def load_table(folder, device, corner, temp):
                 raise TableError(f"{path}:{number}: {len(values)} fields, expected {len(COLUMNS)}")
             rows.append(values)
     data = np.array(rows)
+    lengths = LENGTHS[device]
+    if len(data) != len(lengths) * POINTS:
+        raise TableError(f"{path}: {len(data)} rows, expected {len(lengths) * POINTS} for L = {lengths} um")
     tables = {}
-    for length in LENGTHS:
+    for length in lengths:
         selected = data[np.isclose(data[:, 0], length)]
         if len(selected) != POINTS:
             raise TableError(f"{path}: L={length} has {len(selected)} rows, expected {POINTS}")
@@ -355,15 +374,17 @@ def lookup(device, corner, temp, length, gm_id, tables=REPO / "build/tables"):
     if temp not in TEMPERATURES:
         raise TableError(f"no tables at {temp} C, expected one of {TEMPERATURES}")
     data = load_table(str(tables), device, corner, temp)
+    lengths = LENGTHS[device]
     length = float(length)
-    if not LENGTHS[0] <= length <= LENGTHS[-1]:
-        raise TableError(f"L={length:g} um outside the table range {LENGTHS[0]} to {LENGTHS[-1]} um")
+    if not lengths[0] <= length <= lengths[-1]:
+        raise TableError(f"L={length:g} um outside the {device} table range "
+                         f"{lengths[0]:g} to {lengths[-1]:g} um")
 
     # Interpolate linearly between the neighbouring table lengths
-    upper = next(index for index, value in enumerate(LENGTHS) if value >= length - 1e-9)
-    if math.isclose(LENGTHS[upper], length, abs_tol=1e-9):
-        return interpolate_length(data[LENGTHS[upper]], gm_id)
-    low, high = LENGTHS[upper - 1], LENGTHS[upper]
+    upper = next(index for index, value in enumerate(lengths) if value >= length - 1e-9)
+    if math.isclose(lengths[upper], length, abs_tol=1e-9):
+        return interpolate_length(data[lengths[upper]], gm_id)
+    low, high = lengths[upper - 1], lengths[upper]
     below = interpolate_length(data[low], gm_id)
     above = interpolate_length(data[high], gm_id)
     fraction = (length - low) / (high - low)
@@ -391,7 +412,8 @@ def plot(tables, img):
     img.mkdir(parents=True, exist_ok=True)
     footnote = (f"Generated by scripts/gmid_tables.py plot from its ngspice tables "
                 f"(W = {WIDTH:g} um, |Vds| = {VDS} V)")
-    colors = {"nfet_01v8": "tab:blue", "pfet_01v8": "tab:red", "nfet_01v8_lvt": "tab:green"}
+    colors = {"nfet_01v8": "tab:blue", "pfet_01v8": "tab:red", "nfet_01v8_lvt": "tab:green",
+              "pfet_01v8_lvt": "tab:purple"}
 
     def finish(figure, axes, ylabel, title, name, xmax=30, ymin=None):
         axes.set_xlabel("gm/id (1/V)")
@@ -409,14 +431,14 @@ def plot(tables, img):
         plt.close(figure)
         print(f"wrote {path} ({path.stat().st_size // 1024} KB)")
 
-    # Draw id/W and fT for the three devices
+    # Draw id/W and fT at each device's shortest length and at 0.5 um
     for column, scale, ylabel, title, name, ymin in (
             ("id_w_a_per_um", 1.0, "id/W (A/um)", "Current density, tt 27 C", "gmid_idw.png", 1e-12),
             ("ft_hz", 1e-9, "fT (GHz)", "Transit frequency, tt 27 C", "gmid_ft.png", 1e-4)):
         figure, axes = plt.subplots(figsize=(6, 4))
         for device in DEVICES:
             data = load_table(str(tables), device, "tt", 27)
-            for length, style in ((0.15, "-"), (0.5, "--")):
+            for length, style in ((LENGTHS[device][0], "-"), (0.5, "--")):
                 table = data[length]
                 keep = table["vgs_v"] >= 0.05
                 axes.plot(table["gm_id_per_v"][keep], table[column][keep] * scale, style,

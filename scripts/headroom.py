@@ -51,7 +51,8 @@ def deck(corner, paths, iavg, cells):
     """An operating-point deck that prints each device's bias."""
     lines = [f"* headroom at {corner['name']}", corner_table.header(corner), f".param iavg={iavg}",
              f".include {cells}/liftia.spice", f".include {cells}/la_input.spice",
-             f".include {ROOT}/benches/fixture.inc", "iphoto 0 phj dc {iavg}", ".control", "op"]
+             f".include {ROOT}/benches/fixture.inc", "vdd vdd 0 {vdd}", "vddload vddload 0 {vdd}",
+             "xdut pd outp outn ibias vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
     for path in paths:
         lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "vds", "vgs", "vth", "vdsat")))
     lines += [".endc", ".end"]
@@ -77,6 +78,7 @@ def main():
     arguments = parser.parse_args()
     table, out = corner_table.corners(), Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
     cells = read_cells(arguments.cells)
     paths = devices(cells, [("xdut", "liftia"), ("xload", "la_input")])
     print(f"headroom: {len(paths)} MOS devices")
