@@ -12,6 +12,7 @@ iphoto 0 phj dc {iavg} ac 1
 
 .control
 ac dec 40 1k 20g
+write ac.raw v(outp) v(outn)
 
 * transimpedance at 100 MHz
 let zt = abs(v(outp) - v(outn))

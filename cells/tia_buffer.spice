@@ -3,16 +3,17 @@
 .subckt tia_buffer inp inn outp outn vbn vdd vss
 
 * followers in an isolated p-well, body on source
+* gm/ID 20 at 3.4 uA/um keeps Vgs near 0.66 V at ss_cold, so the outputs stay above 0.8 V
 xm1 vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
 * p-well to deep n-well junctions, estimated
 * The kit's pw2dn diode stops ngspice's transient at this area (its series resistance scales to picoohms),
-* so its small-signal capacitance at 0.9 V reverse bias, typical corner, 140 um2 and 48 um, stands in.
+* so its capacitance at 0.9 V reverse bias, typical corner, 140 um2 and 48 um, stands in.
 cpw1 outp vdd 55f
 cpw2 outn vdd 55f
 
-* sinks, 30 units of 10 uA each
+* sinks, 30 units of the vbn mirror each
 xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 .ends tia_buffer

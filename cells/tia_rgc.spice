@@ -2,12 +2,14 @@
 
 .subckt tia_rgc in out boost cgate vbd vdd vss
 
-* common-gate device, 6 uA/um
+* common-gate device
+* gm/ID 19 at 6 uA/um, fT 11 GHz: the widest lvt device whose gate capacitance keeps the booster pole near 1 GHz
 xm1 out cgate in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-
-* booster, 3 uA/um
-* The source resistor sets the booster gain near RB/RE, so the gain moves little with the drop across RB.
+* booster
+* gm/ID 19 at 6 uA/um, which keeps the input node low at ss_cold
+* The source resistor sets the booster gain near RB/RE (2.6), so the gain moves little with the drop across RB
+* and the booster loop stays well damped from ss_cold to ff_cold.
 xmb boost in bdeg vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrb vdd boost vss sky130_fd_pr__res_high_po w=1.41 l=16
 xre bdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3
@@ -15,7 +17,8 @@ xre bdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3
 * load, 0.4 V at 250 uA
 xrd vdd out vss sky130_fd_pr__res_high_po w=1.41 l=5.75
 
-* degenerated input bias sink, 11 units of the vbd reference
+* degenerated input bias sink
+* 11 copies of the vbd reference at its gm/ID of 12.5 and 5 uA/um, 0.17 V across the resistor
 xms in vbd sdeg vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.8 as=12.8 pd=88.6 ps=88.6
 xrs sdeg vss vss sky130_fd_pr__res_high_po w=5.73 l=12.5
 .ends tia_rgc

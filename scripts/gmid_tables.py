@@ -396,7 +396,7 @@ def print_lookup(device, corner, temp, length, gm_id, tables):
     vgs_label = "|vgs|" if DEVICES[normalize_device(device)] == "p" else "vgs"
     print(f"{normalize_device(device)} {corner} {int(temp)} C  L={float(length):g} um  gm/id={gm_id:g} 1/V")
     print(f"  id/W    {result['id_w']:.4e} A/um")
-    print(f"  fT      {result['ft'] / 1e9:.3f} GHz")
+    print(f"  fT      {result['ft'] / 1e9:.4g} GHz")
     print(f"  gm/gds  {result['gm_gds']:.2f}")
     print(f"  {vgs_label:6s}  {result['vgs']:.4f} V")
 

@@ -54,7 +54,7 @@ def deck(corner, paths, iavg, cells):
              f".include {ROOT}/benches/fixture.inc", "vdd vdd 0 {vdd}", "vddload vddload 0 {vdd}",
              "xdut pd outp outn ibias vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
     for path in paths:
-        lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "vds", "vgs", "vth", "vdsat")))
+        lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "gm", "vds", "vgs", "vth", "vdsat")))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -63,7 +63,7 @@ def parse(text, paths):
     values = {}
     for match in re.finditer(r"^@(\S+)\[(\w+)\]\s*=\s*(\S+)", text, re.M):
         values.setdefault(match[1], {})[match[2]] = float(match[3])
-    missing = [path for path in paths if len(values.get(path, {})) < 5]
+    missing = [path for path in paths if len(values.get(path, {})) < 6]
     if missing:
         raise SystemExit(f"headroom: no operating point for {missing[0]} and {len(missing) - 1} more")
     return values
@@ -104,11 +104,12 @@ def main():
                 conducting = abs(bias["vgs"]) > abs(bias["vth"]) - 0.1
                 rows.append((margin, path, bias, conducting))
             rows.sort()
-            print(f"{'device':58s} {'id uA':>8s} {'vds':>7s} {'vdsat':>7s} {'margin':>7s}")
+            print(f"{'device':58s} {'id uA':>8s} {'gm/id':>6s} {'vds':>7s} {'vdsat':>7s} {'margin':>7s}")
             for margin, path, bias, conducting in rows:
                 device = path[2:].rsplit(".m", 1)[0]
                 flag = " SHORT" if conducting and margin < LIMIT_V else ""
-                print(f"{device:58s} {abs(bias['id']) * 1e6:8.1f} {bias['vds']:7.3f} {bias['vdsat']:7.3f} {margin * 1e3:6.0f}m{flag}")
+                gm_id = bias["gm"] / abs(bias["id"]) if bias["id"] else 0.0
+                print(f"{device:58s} {abs(bias['id']) * 1e6:8.1f} {gm_id:6.1f} {bias['vds']:7.3f} {bias['vdsat']:7.3f} {margin * 1e3:6.0f}m{flag}")
                 if flag:
                     short.append(f"{tag} {device} {margin * 1e3:.0f} mV")
     print(f"headroom: {len(short)} device(s) under {LIMIT_V * 1e3:.0f} mV")
