@@ -40,7 +40,10 @@ let ratio_pre = sink_pre_ua / (ibench * 1e6)
 let input_v = v(pd)
 let output_v = v(xcore.rgcm)
 let drop_rb_v = v(vdd) - v(boostm)
-print sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre input_v output_v drop_rb_v
+let postamp_cm_v = (v(postp) + v(postn)) / 2
+let buffer_cm_v = (v(outp) + v(outn)) / 2
+print sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre
+print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
 
 * transimpedance of the main stage into the post-amplifier
 ac dec 40 1meg 20g

@@ -1,0 +1,58 @@
+Design failures
+===============
+
+Each failure below was met while the first cut was brought up at tt and checked at the slow corners. Each
+note gives the cause and the fix.
+
+Booster starved at ss_cold
+--------------------------
+With a plain standard-threshold booster the drop across RB was 0.10 V at ss_cold, so the booster carried
+21 uA and gave almost no gain. The input node sat at Vgs of the booster and the gate of the common-gate
+device one more Vgs above it, which left little of 1.71 V. Both devices became nfet_01v8_lvt at low current
+density, and the booster got a source resistor so that its gain is set near RB/RE.
+
+RGC output peaking at ss_hot
+----------------------------
+With RB at 8 kohm the booster drain pole (about 250 MHz) sat too close to the input pole, and the closed-loop
+pair peaked: 1.6 dB at the RGC output and an input impedance rising from 138 to 624 ohm at ss_hot. RB and RE
+were lowered together (4.0 and 1.5 kohm), which moved the booster pole up and left 0.73 dB at ss_hot with the
+offset loop open.
+
+Bias reference noise at the input
+---------------------------------
+The first noise run gave 621 nA at tt, over the 600 nA limit. The noise of the bench-current diode and the
+mirror devices reached the main input through vbd and the degenerated sinks across the whole band, because the
+replica only cancels it below the replica filter's corner. A res_high_po and cap_mim_m3_1 low-pass of about
+1 MHz on vbd and on vbn brought tt to 327 nA.
+
+Kit p-well diode stops the transient
+------------------------------------
+sky130_fd_pr__model__parasitic__diode_pw2dn (and the other kit diodes tried) make ngspice's transient fail
+with "Timestep too small" at any area over about 1 um2, even alone behind a resistor. Its series resistance is
+written as 900e-12 over the area, which at 200 um2 is a few picoohms, and setting it to zero in a scratch copy
+made the transient run. The followers' p-well junctions are therefore modelled by their small-signal
+capacitance at the typical corner, marked as estimated in tia_buffer. The common-gate device was moved out of
+its own p-well, which the headroom no longer needed.
+
+Follower and load headroom at ss_cold
+-------------------------------------
+The first follower (W = 40 at 0.4 mA, 10 uA/um) had Vgs of 0.74 V at ss_cold and put the buffer outputs at
+0.74 V, which left the load pair's tail out of saturation. The post-amplifier gain was cut to 2 (smaller
+loads), the followers were widened to W = 100, and the load pair to W = 30.
+
+Mirror ratio error from narrow units
+------------------------------------
+The buffer sinks carried 387 uA for a planned 300 uA, and the post-amplifier tail 489 uA for 400 uA, because
+the vbn reference was one w=2 unit and the narrow-width shift of its threshold does not scale with the wide
+outputs. The reference was made two units wide (w=4 at 20 uA).
+
+Sink ratio error from resistor heads
+------------------------------------
+The first degenerated sink carried 295 uA for a planned 420 uA. Its 1.6 um long res_high_po was mostly head
+resistance, so the sink resistor was 645 ohm and not 1/21 of the reference's. The sinks now use wide
+resistors whose heads are a small share.
+
+Stacked tail reported short
+---------------------------
+The OTA's 1.5 uA tail was two stacked devices, and the headroom listing showed the lower one 68 to 108 mV
+below saturation, as a stacked device always is. It is now one w=0.6 l=1 device.

@@ -1,0 +1,82 @@
+# Liftia
+
+Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reach optical receiver in SKY130. The photodiode drives a regulated-cascode input stage, in which a common-source booster with a res_high_po load drives the gate of the common-gate device and multiplies its gm, so the input pole stays high against the 250 fF of the photodiode and its pad. A replica input stage with no photocurrent sets the reference level. A resistively loaded post-amplifier takes both stage outputs, and two source followers drive the input pair of the limiting amplifier that follows. An offset loop integrates the buffered output and sinks the average photocurrent at the main input. Every bias current is mirrored from a 10 uA bench current.
+
+```
+  pd ──┬── main RGC ── rgcm ──┐                          ┌── outp ──┐
+       │                      ├── post-amplifier ── followers          ├── la_input
+       │   replica RGC ─ rep ─┘   (Cf to vdd on rep)     └── outn ──┘
+       │                                                    │
+       └── sink ◄── sg ◄── OTA integrator (offset loop) ◄───┘
+
+  ibias (10 uA) ── tia_bias ── vbn, vbnc, vbd to every block
+```
+
+| Cell | File | Content |
+|---|---|---|
+| tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
+| tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc, the replica's 30 uA pre-offset sink, tia_postamp |
+| tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
+| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator, sink-gate filter, degenerated loop sink |
+| tia_bias | cells/tia_bias.spice | mirrors from the bench current, degenerated reference (vbd), noise filters |
+| la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load |
+| liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia) |
+
+| Top port | Direction | Description |
+|---|---|---|
+| pd | in | photodiode anode, photocurrent flows into the pin |
+| outp, outn | out | differential output into the limiting amplifier, outp rises with light |
+| ibias | in | 10 uA bench current into a diode-connected NMOS |
+| vdd, vss | supply | 1.71 to 1.89 V, and ground |
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/liftia.toml` at commit 7bdb40e, on the schematic (no layout is drawn yet), at the four corners of the specification (tt; ss 1.71 V 85 C and -40 C with high passives; ff 1.89 V -40 C with low passives), at both average photocurrents of each row. The worst value is given with the corner that set it.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| transimpedance at 100 MHz | at least 60 dBohm | 68.6 dBohm | ff_cold | schematic |
+| -3 dB bandwidth | at least 500 MHz | 1025 MHz | ss_hot | schematic |
+| -3 dB bandwidth at tt (stretch) | at least 700 MHz | 1236 MHz | tt | schematic |
+| offset-loop corner at 200 uA | at most 1 MHz | 0.38 MHz | ff_cold | schematic |
+| peaking | at most 1.5 dB | 1.29 dB | ss_cold | schematic |
+| booster loop phase margin | at least 60 deg | 105.6 deg | tt | schematic |
+| offset loop phase margin | at least 60 deg | 88.9 deg | ff_cold | schematic |
+| noise to 1 GHz over Zt | at most 600 nA | 338 nA | ss_hot | schematic |
+| deterministic jitter | at most 150 ps | 24.1 ps | ss_cold, 20 uA pp | schematic |
+| bit errors, tt and every corner | 0 | 0 | all | schematic |
+| output offset, 3 sigma of 30 samples | within 4 mV | 2.1 mV | ff_cold | schematic |
+| output after power-up | within 4 mV | 0.66 mV | ff_cold | schematic |
+| supply power at tt | at most 10 mW | 3.36 mW | tt | schematic |
+| model bandwidth error | at most 10 % | not built | | model |
+| sensitivity (stretch) | at most 12 uA | not built | | model |
+
+The project's own rows in the same run: the output step after power-up is within 0.7 % of the step from the live operating point, its common mode and supply current match that point, and the main bias sink carries 21.2 to 22.1 times the bench current. What is not built or not met yet is listed in signoff/pending, which CI prints.
+
+![Transimpedance at tt](doc/img/ac_tt.png)
+![Eye at tt](doc/img/eye_tt.png)
+
+## Use
+
+You need the `signoff` command, the project's sign-off tool, installed on this machine with ngspice 45 and the sky130A kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in signoff/pending, the last line is `SIGNOFF OPEN`.
+
+| Command | What it does |
+|---|---|
+| `make` | runs the whole circuit at tt (frequency response and PRBS7 eye) and draws both into build/plots |
+| `make test` | what CI runs: the pytest tests, then `signoff run signoff/liftia.toml`, then the pending list |
+| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot |
+| `make tables` | builds the gm/ID and fT tables in build/tables and their plots in doc/img |
+
+CI installs the Python packages of requirements.txt (numpy, scipy, matplotlib, spicelib, control, pytest) into build/venv. Raw files are read with spicelib's RawRead, a maintained reader of ngspice raw files.
+
+## Files
+
+| Folder | Content |
+|---|---|
+| cells/ | one hand-written SPICE file a block |
+| benches/ | plain ngspice decks, the shared bench fixture, the PRBS7 source (generated by scripts/prbs7.py) and eye.py |
+| scripts/ | gm/ID tables, headroom listing, PRBS7 generator, plots |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests of eye.py, and the planted faults |
+| doc/ | the design review table, the design failures, the plots |
