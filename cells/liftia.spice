@@ -13,7 +13,7 @@ xbias ibias vbn vbnc vbd vdd vss tia_bias
 * input stages and post-amplifier
 xcore pd boostm cgatem boostr cgater rep postp postn vbn vbd vdd vss tia_core
 
-* replica filter, about 40 MHz with the replica load
+* replica filter, about 22 MHz against the 1.6 kohm replica load
 xcf rep vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 
 * output followers
