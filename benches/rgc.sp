@@ -21,6 +21,7 @@ iphoto 0 phj dc {iavg} ac 1
 iloop pd 0 dc {iavg+30u}
 
 * resistor copies, read at the corner, to turn the sinks' source voltages into currents
+* Each copy must keep the geometry of the resistor it stands for in tia_rgc, tia_core and tia_bias.
 icalmain 0 calmain 100u
 xcalmain calmain 0 0 sky130_fd_pr__res_high_po w=5.73 l=12.5
 icalpre 0 calpre 10u

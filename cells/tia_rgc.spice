@@ -3,7 +3,7 @@
 .subckt tia_rgc in out boost cgate vbd vdd vss
 
 * common-gate device
-* gm/ID 19 at 6 uA/um, fT 11 GHz: the widest lvt device whose gate capacitance keeps the booster pole near 1 GHz
+* gm/ID 19 at 6 uA/um, fT 11 GHz; its 55 fF of gate load puts the booster drain pole near 0.7 GHz with RB
 xm1 out cgate in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * booster

@@ -15,15 +15,15 @@ RGC output peaking at ss_hot
 ----------------------------
 With RB at 8 kohm the booster drain pole (about 250 MHz) sat too close to the input pole, and the closed-loop
 pair peaked: 1.6 dB at the RGC output and an input impedance rising from 138 to 624 ohm at ss_hot. RB and RE
-were lowered together (4.0 and 1.5 kohm), which moved the booster pole up and left 0.73 dB at ss_hot with the
-offset loop open.
+were lowered together (4.0 and 1.5 kohm), which moved the booster pole up and left 0.73 dB at ss_hot with a
+fixed bench sink in place of the offset loop.
 
 Bias reference noise at the input
 ---------------------------------
 The first noise run gave 621 nA at tt, over the 600 nA limit. The noise of the bench-current diode and the
 mirror devices reached the main input through vbd and the degenerated sinks across the whole band, because the
 replica only cancels it below the replica filter's corner. A res_high_po and cap_mim_m3_1 low-pass of about
-1 MHz on vbd and on vbn brought tt to 327 nA.
+1 MHz on vbd and on vbn brought tt to 361 nA (327 nA for the present circuit, in the run at 7bdb40e).
 
 Kit p-well diode stops the transient
 ------------------------------------
