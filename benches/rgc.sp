@@ -12,7 +12,7 @@ vddload vddload 0 {vdd}
 
 * core with the replica filter, the followers and the load as its next stages
 xbias ibias vbn vbnc vbd vdd 0 tia_bias
-xcore pd boostm boostm boostr boostr rep postp postn vbn vbd vdd 0 tia_core
+xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd vdd 0 tia_core
 xcf rep vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
 
@@ -39,7 +39,7 @@ let reference_ua = v(xbias.vdeg) / (v(calref) / 10u) * 1e6
 let ratio_main = sink_main_ua / (ibench * 1e6)
 let ratio_pre = sink_pre_ua / (ibench * 1e6)
 let input_v = v(pd)
-let output_v = v(xcore.rgcm)
+let output_v = v(rgcm)
 let drop_rb_v = v(vdd) - v(boostm)
 let postamp_cm_v = (v(postp) + v(postn)) / 2
 let buffer_cm_v = (v(outp) + v(outn)) / 2
@@ -48,7 +48,7 @@ print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
 
 * transimpedance of the main stage into the post-amplifier
 ac dec 40 1meg 20g
-let zrgc = abs(v(xcore.rgcm))
+let zrgc = abs(v(rgcm))
 meas ac zrgc100 find zrgc at=100meg
 let zlevel = zrgc100 / sqrt(2)
 meas ac frgc when zrgc=zlevel fall=last

@@ -11,7 +11,7 @@
 xbias ibias vbn vbnc vbd vdd vss tia_bias
 
 * input stages and post-amplifier
-xcore pd boostm cgatem boostr cgater rep postp postn vbn vbd vdd vss tia_core
+xcore pd boostm cgatem boostr cgater rgcm rep postp postn vbn vbd vdd vss tia_core
 
 * replica filter, about 22 MHz against the 1.6 kohm replica load
 xcf rep vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
@@ -23,6 +23,9 @@ xbuf postp postn outp outn vbn vdd vss tia_buffer
 xoffset outp outn ctl sg pd vbn vbnc vdd vss tia_offset
 
 * estimated wire loads between blocks
+cwpd pd vss 10f
+cwrgcm rgcm vss 2f
+cwrep rep vss 5f
 cwpostp postp vss 10f
 cwpostn postn vss 10f
 cwoutp outp vss 20f

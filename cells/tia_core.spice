@@ -3,7 +3,7 @@
 .include tia_rgc.spice
 .include tia_postamp.spice
 
-.subckt tia_core inm boostm cgatem boostr cgater rep outp outn vbn vbd vdd vss
+.subckt tia_core inm boostm cgatem boostr cgater rgcm rep outp outn vbn vbd vdd vss
 
 * main and replica input stages
 xmain inm rgcm boostm cgatem vbd vdd vss tia_rgc
@@ -15,14 +15,4 @@ xrpre spre vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * post-amplifier
 xpost rgcm rep outp outn vbn vdd vss tia_postamp
-
-* estimated wire loads, dropped once the core is extracted
-cwinm inm vss 10f
-cwinr inr vss 5f
-cwrgcm rgcm vss 5f
-cwrep rep vss 5f
-cwboostm boostm vss 3f
-cwboostr boostr vss 3f
-cwoutp outp vss 5f
-cwoutn outn vss 5f
 .ends tia_core
