@@ -4,7 +4,7 @@ CONFIG := signoff/liftia.toml
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom tables clean
+.PHONY: all typical plots test pytest signoff pending headroom crossings junction tables clean
 
 all: typical plots
 
@@ -38,6 +38,14 @@ pending:
 # List saturation headroom at both slow corners
 headroom:
 	$(PYTHON) scripts/headroom.py ss_cold ss_hot
+
+# Run the block and whole-circuit benches at the crossings, and tabulate them in doc/crossings.rst
+crossings:
+	$(PYTHON) scripts/crossings.py
+
+# Compare the followers' estimated p-well junction with the kit's diode at every corner
+junction:
+	$(PYTHON) scripts/junction.py
 
 # Build the gm/ID and fT tables and their plots
 tables:
