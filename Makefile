@@ -1,15 +1,16 @@
 # Liftia front end
 
 CONFIG := signoff/liftia.toml
+CONFIGS := $(CONFIG) signoff/core.toml
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom tables clean
+.PHONY: all typical plots test pytest signoff pending headroom tables layout layout-plot clean
 
 all: typical plots
 
-# Run the whole circuit at the typical corner
-typical:
+# Run the whole circuit at the typical corner, with tia_core extracted
+typical: layout
 	$(SIM) ac --corner tt
 	$(SIM) prbs --corner tt
 
@@ -28,8 +29,8 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -43,6 +44,14 @@ headroom:
 tables:
 	$(PYTHON) scripts/gmid_tables.py build
 	$(PYTHON) scripts/gmid_tables.py plot
+
+# Draw tia_core into build/gds
+layout:
+	$(PYTHON) scripts/layout_tia_core.py
+
+# Draw the layout picture for the docs
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/img/layout_tia_core.png
 
 clean:
 	rm -rf build

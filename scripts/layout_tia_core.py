@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+"""Liftia tia_core layout"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "layout"
+OUT = ROOT / "build" / "gds" / "tia_core.gds"
+
+LAYER = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "psdm": (94, 20), "nsdm": (93, 44), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# Device cells from the kit's Magic generators
+# Every MOS unit has its gate contacts on top only, so that one bar can join its fingers. A unit's
+# source stripes carry metal on their lower half and its drain stripes on their upper half, which
+# keeps the source and drain met1 apart; dummies keep full stripes.
+MOS = {
+    "m1_unit": ("nfet_01v8_lvt", 5, 0.15, 4),
+    "m1_dummy": ("nfet_01v8_lvt", 5, 0.15, 2),
+    "mb_unit": ("nfet_01v8_lvt", 4, 0.15, 2),
+    "mb_dummy": ("nfet_01v8_lvt", 4, 0.15, 2),
+    "ms_unit": ("nfet_01v8", 5.5, 0.5, 4),
+    "ms_dummy": ("nfet_01v8", 5.5, 0.5, 2),
+    "pre_unit": ("nfet_01v8", 6, 0.5, 1),
+    "pair_unit": ("nfet_01v8", 5, 0.15, 4),
+    "pair_dummy": ("nfet_01v8", 5, 0.15, 2),
+    "tail_unit": ("nfet_01v8", 5, 0.5, 8),
+    "tail_dummy": ("nfet_01v8", 5, 0.5, 2),
+}
+RES = {
+    "rs_unit": ("5p73", 12.5),
+    "rb_unit": ("1p41", 16),
+    "rpre_unit": ("1p41", 20),
+    "re_unit": ("1p41", 5.3),
+    "rd_unit": ("1p41", 5.75),
+    "rl_unit": ("1p41", 1.85),
+}
+
+
+def generate_devices():
+    """Write every device cell with Magic and read them back."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, (model, width, length, fingers) in MOS.items():
+        device = f"sky130::sky130_fd_pr__{model}"
+        options = f"w {width} l {length} nf {fingers} guard 0 min_allc 0 topc 1 botc 0"
+        if name.endswith("_unit"):
+            options += " viadrn +45 viasrc -45"
+        lines += [f"load {name} -silent", "box 0 0 0 0",
+                  f"{device}_draw [dict merge [{device}_defaults] {{{options}}}]",
+                  f"gds write {name}.gds"]
+    for name, (width, length) in RES.items():
+        device = f"sky130::sky130_fd_pr__res_high_po_{width}"
+        lines += [f"load {name} -silent", "box 0 0 0 0",
+                  f"{device}_draw [dict merge [{device}_defaults] {{l {length} guard 0}}]",
+                  f"gds write {name}.gds"]
+    lines.append("quit -noprompt")
+
+    # run Magic on the list
+    (BUILD / "devices.tcl").write_text("\n".join(lines) + "\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with open(BUILD / "devices.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
+                       cwd=BUILD, stdout=log, stderr=subprocess.STDOUT, check=True)
+    return {name: gdstk.read_gds(str(BUILD / f"{name}.gds"))[name] for name in list(MOS) + list(RES)}
+
+
+GRID = 0.005
+TAP_HALF = 0.17
+TRACK_HALF = 0.2
+TRACK_PITCH = 0.7
+GATE_PITCH = 1.0
+
+top = gdstk.Cell("tia_core")
+tracks = {}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(layer, x0, y0, x1, y1):
+    top.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                            layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+
+
+def boxes(cell, layer):
+    return [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in
+            (p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYER[layer])]
+
+
+def union(found):
+    return (min(b[0] for b in found), min(b[1] for b in found),
+            max(b[2] for b in found), max(b[3] for b in found))
+
+
+def label(net, layer, x, y):
+    top.add(gdstk.Label(net, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def via1(x, y, pad_width=0.32):
+    rect("met1", x - pad_width / 2, y - 0.16, x + pad_width / 2, y + 0.16)
+    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(x, y):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+class Track:
+    """Horizontal met2 wire of one net, grown to every point that it must reach."""
+
+    def __init__(self, net, y):
+        self.net, self.y, self.x0, self.x1 = net, y, None, None
+
+    def reach(self, x):
+        self.x0 = x - 0.2 if self.x0 is None else min(self.x0, x - 0.2)
+        self.x1 = x + 0.2 if self.x1 is None else max(self.x1, x + 0.2)
+
+
+def spread(room, count):
+    """Track pitch that fills the room between the first and last track, from 0.7 to 1.4 um."""
+    if count < 2:
+        return TRACK_PITCH
+    return max(TRACK_PITCH, min(1.4, int(room / (count - 1) / 0.05) * 0.05))
+
+
+def track(row, net, y):
+    tracks[row, net] = Track(net, y)
+    return tracks[row, net]
+
+
+def tap(x0, x1, y):
+    rect("tap", x0, y - TAP_HALF, x1, y + TAP_HALF)
+    rect("psdm", x0 - 0.125, y - TAP_HALF - 0.125, x1 + 0.125, y + TAP_HALF + 0.125)
+    rect("li", x0, y - TAP_HALF, x1, y + TAP_HALF)
+    rect("met1", x0, y - TAP_HALF, x1, y + TAP_HALF)
+    count = int((x1 - x0 - 0.5) / 0.34) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.34 / 2
+    for i in range(count):
+        x = start + i * 0.34
+        rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    count = int((x1 - x0 - 0.4) / 0.36) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.36 / 2
+    for i in range(count):
+        x = start + i * 0.36
+        rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def trunk(net, x, keys, pin=None):
+    """Vertical met3 wire at x joining the met2 tracks of one net."""
+    ys = []
+    for key in keys:
+        wire = tracks[key]
+        assert wire.net == net, (key, net)
+        wire.reach(x)
+        via2(x, wire.y)
+        ys.append(wire.y)
+    if pin is not None:
+        ys.append(pin)
+        label(net, "met3", x, pin)
+    # keep a lone pin above the met3 minimum area
+    low, high = min(ys) - 0.2, max(ys) + 0.2
+    if high - low < 1.0:
+        low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
+    rect("met3", x - 0.2, low, x + 0.2, high)
+
+
+class Mos:
+    """Geometry of a generated MOS cell: diffusion, source and drain stripes, gate pads."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.diff = boxes(cell, "diff")[0]
+        x0, y0, x1, y1 = self.diff
+        self.stripes = sorted((b[0] + b[2]) / 2 for b in boxes(cell, "met1") if b[3] <= y1 + 0.01)
+        self.gate_li = union([b for b in boxes(cell, "li") if b[1] > y1])
+        self.gate_met1 = union([b for b in boxes(cell, "met1") if b[1] > y1])
+        self.npc = union(boxes(cell, "npc"))
+        self.width = x1 - x0
+
+
+def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5):
+    """Place MOS units left to right with diffusion bottoms aligned, and wire them to tracks."""
+    shapes = [Mos(cells[u[0]]) for u in units]
+    total = sum(s.width for s in shapes) + gap * (len(units) - 1)
+    y_diff = y_tap + TAP_HALF + 0.45
+    height = min(s.diff[3] - s.diff[1] for s in shapes)
+    # spread the tracks over each half of the stripes to cut their coupling
+    source_pitch = spread(0.48 * height - 0.7, len(source_nets))
+    drain_pitch = spread(0.48 * height - 0.7, len(drain_nets))
+    sd_tracks = {net: track(name, net, y_diff + 0.45 + source_pitch * i) for i, net in enumerate(source_nets)}
+    sd_tracks.update({net: track(name, net, y_diff + height - 0.45 - drain_pitch * i)
+                      for i, net in enumerate(drain_nets)})
+    bar = max(s.gate_met1[1] - s.diff[1] for s in shapes) + y_diff
+    gate_tracks = {net: track(name, net, bar + 0.16 + GATE_PITCH * i) for i, net in enumerate(gate_nets)}
+    y_next = bar + 0.16 + GATE_PITCH * (len(gate_nets) - 1) + 0.5
+    x = center - total / 2
+    implants = {"nsdm": [], "lvtn": []}
+    for (_, source, gate, drain), s in zip(units, shapes):
+        ox, oy = x - s.diff[0], y_diff - s.diff[1]
+        top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
+        for layer, found in implants.items():
+            found += [(b[0] + ox, b[1] + oy, b[2] + ox, b[3] + oy) for b in boxes(s.cell, layer)]
+
+        # join the gate fingers into one bar
+        lx0, ly0, lx1, ly1 = s.gate_li
+        rect("poly", lx0 + ox, ly0 - 0.08 + oy, lx1 + ox, ly1 + 0.08 + oy)
+        rect("li", lx0 + ox, ly0 + oy, lx1 + ox, ly1 + oy)
+        rect("npc", s.npc[0] + ox, s.npc[1] + oy, s.npc[2] + ox, s.npc[3] + oy)
+        mx0, my0, mx1, my1 = s.gate_met1
+        rect("met1", mx0 + ox, my0 + oy, mx1 + ox, my1 + oy)
+        middle = x + s.width / 2
+
+        # connect sources (even stripes) and drains (odd stripes)
+        for index, stripe in enumerate(s.stripes):
+            net = source if index % 2 == 0 else drain
+            sx = stripe + ox
+            if net == "vss":
+                rect("met1", sx - 0.115, y_tap, sx + 0.115, y_diff + 0.1)
+            else:
+                wire = sd_tracks[net]
+                via1(sx, wire.y, pad_width=0.26)
+                wire.reach(sx)
+
+        # connect the gate bar
+        if gate == "vss":
+            rect("met1", middle - 0.16, my0 + oy, middle + 0.16, y_next)
+        else:
+            wire = gate_tracks[gate]
+            rect("met1", middle - 0.16, my0 + oy, middle + 0.16, wire.y + 0.16)
+            via1(middle, wire.y)
+            wire.reach(middle)
+        x += s.width + gap
+
+    # merge the implants of neighbouring units
+    for layer, found in implants.items():
+        if found:
+            rect(layer, *union(found))
+    return y_next
+
+
+class Resistor:
+    """Geometry of a generated res_high_po cell: body and the two contact heads."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.poly = union(boxes(cell, "poly"))
+        heads = sorted(boxes(cell, "met1"), key=lambda b: b[1])
+        self.bottom, self.top = heads[0], heads[-1]
+        self.width = self.poly[2] - self.poly[0]
+
+
+def res_width(name, count):
+    width = Resistor(cells[name]).width
+    return count * width + (count - 1) * 0.48
+
+
+def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
+    """Place resistors left to right with bodies bottom-aligned, and wire their heads to tracks."""
+    shapes = [Resistor(cells[u[0]]) for u in units]
+    y_poly = y_tap + TAP_HALF + 0.7
+    pitch = shapes[0].width + 0.48
+    y_next = y_poly + max(s.poly[3] - s.poly[1] for s in shapes) + 0.7 + TAP_HALF
+    bottom_y = y_poly + shapes[0].bottom[1] - shapes[0].poly[1]
+    bottom_pitch, top_pitch = spread(1.4, len(bottom_nets)), spread(1.4, len(top_nets))
+    bottom_tracks = {net: track(name + "_bottom", net, bottom_y + 0.3 + bottom_pitch * i)
+                     for i, net in enumerate(bottom_nets)}
+    top_tracks = {}
+    for i, net in enumerate(top_nets):
+        head = min(s.top[1] - s.poly[1] for s, u in zip(shapes, units) if u[2] == net)
+        top_tracks[net] = track(name + "_top", net, y_poly + head + 0.3 + top_pitch * i)
+    fill = {"rpm": [], "psdm": [], "npc": []}
+    for i, ((_, bottom, upper), s) in enumerate(zip(units, shapes)):
+        middle = x_left + s.width / 2 + i * pitch
+        ox, oy = middle - (s.poly[0] + s.poly[2]) / 2, y_poly - s.poly[1]
+        top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
+        for layer in fill:
+            fill[layer] += [(b[0] + ox, b[1] + oy, b[2] + ox, b[3] + oy) for b in boxes(s.cell, layer)]
+
+        # tie dummy heads to the nearest tap, and the others to their tracks
+        for net, head, wires, toward in ((bottom, s.bottom, bottom_tracks, y_tap),
+                                          (upper, s.top, top_tracks, y_next)):
+            hx0, hy0, hx1, hy1 = head[0] + ox, head[1] + oy, head[2] + ox, head[3] + oy
+            if net == "vss":
+                rect("met1", hx0, min(hy0, toward), hx1, max(hy1, toward))
+                continue
+            wire = wires[net]
+            for dx in ((-0.3, 0.3) if s.width < 3 else (-2, -1, 0, 1, 2)):
+                via1(middle + dx, wire.y)
+                wire.reach(middle + dx)
+
+    # merge the resistor implants across the row
+    for layer, found in fill.items():
+        rect(layer, *union(found))
+    return y_next
+
+
+def draw_tracks():
+    for wire in tracks.values():
+        if wire.x0 is not None:
+            rect("met2", wire.x0, wire.y - TRACK_HALF, wire.x1, wire.y + TRACK_HALF)
+
+
+def draw():
+    # Column of the two input stages
+    # Main (m) and replica (r) units are placed m r r m, so that both share one centroid in each row.
+    half = 13.0
+    inner = half - 0.82
+    rails = []
+    y0 = 0.0
+    y1 = res_row("rs", -inner, y0, [
+        ("rs_unit", "vss", "vss"), ("rs_unit", "vss", "sdeg_m"),
+        ("rs_unit", "vss", "sdeg_r"), ("rs_unit", "vss", "vss")], [], ["sdeg_m", "sdeg_r"])
+    y2 = mos_row("ms", 0, y1, [
+        ("ms_dummy", "vss", "vss", "vss"), ("ms_unit", "sdeg_m", "vbd", "inm"),
+        ("ms_unit", "sdeg_r", "vbd", "inr"), ("pre_unit", "spre", "vbd", "inr"),
+        ("ms_unit", "sdeg_r", "vbd", "inr"), ("ms_unit", "sdeg_m", "vbd", "inm"),
+        ("ms_dummy", "vss", "vss", "vss")], ["sdeg_m", "sdeg_r", "spre"], ["inm", "inr"], ["vbd"])
+    y3 = mos_row("mb", 0, y2, [
+        ("mb_dummy", "vss", "vss", "vss"), ("mb_unit", "bdeg_m", "inm", "boostm"),
+        ("mb_unit", "bdeg_r", "inr", "boostr"), ("mb_unit", "bdeg_r", "inr", "boostr"),
+        ("mb_unit", "bdeg_m", "inm", "boostm"), ("mb_dummy", "vss", "vss", "vss")],
+        ["bdeg_m", "bdeg_r"], ["boostm", "boostr"], ["inm", "inr"])
+    y4 = mos_row("m1", 0, y3, [
+        ("m1_dummy", "vss", "vss", "vss"), ("m1_unit", "inm", "cgatem", "rgcm"),
+        ("m1_unit", "inr", "cgater", "rep"), ("m1_unit", "inr", "cgater", "rep"),
+        ("m1_unit", "inm", "cgatem", "rgcm"), ("m1_dummy", "vss", "vss", "vss")],
+        ["inm", "inr"], ["rgcm", "rep"], ["cgatem", "cgater"])
+
+    # Resistor band: booster loads and the pre-offset resistor on the left, output loads and booster
+    # source resistors on the right
+    y_band_left = res_row("rb", -inner, y4, [
+        ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "vdd"), ("rb_unit", "boostr", "vdd"),
+        ("rb_unit", "vss", "vss"), ("rpre_unit", "vss", "spre")], ["boostm", "boostr"], ["vdd", "spre"])
+    x_right_group = inner - res_width("rd_unit", 4)
+    y_mid = res_row("rd", x_right_group, y4, [
+        ("rd_unit", "vss", "vss"), ("rd_unit", "rgcm", "vdd"), ("rd_unit", "rep", "vdd"),
+        ("rd_unit", "vss", "vss")], ["rgcm", "rep"], ["vdd"])
+    y_band_right = res_row("re", x_right_group, y_mid, [
+        ("re_unit", "vss", "vss"), ("re_unit", "bdeg_m", "vss"), ("re_unit", "bdeg_r", "vss"),
+        ("re_unit", "vss", "vss")], ["bdeg_m", "bdeg_r"], [])
+    y5 = max(y_band_left, y_band_right)
+    for y in (y0, y2, y3, y4, y5):
+        tap(-half, half, y)
+    for y in {y_mid, y_band_right} - {y5}:
+        tap(x_right_group - 0.9, half, y)
+    rails += [(-half, y0, y5), (half - 0.5, y0, y5)]
+
+    # Column of the post-amplifier, its pair in a common-centroid quad
+    center = 28.5
+    side = 9.9
+    z1 = mos_row("tail", center, y1, [
+        ("tail_dummy", "vss", "vss", "vss"), ("tail_unit", "vss", "vbn", "tail"),
+        ("tail_unit", "vss", "vbn", "tail"), ("tail_dummy", "vss", "vss", "vss")], [], ["tail"], ["vbn"])
+    z2 = mos_row("quad_a", center, z1, [
+        ("pair_dummy", "vss", "vss", "vss"), ("pair_unit", "tail", "rgcm", "outn"),
+        ("pair_unit", "tail", "rep", "outp"), ("pair_dummy", "vss", "vss", "vss")],
+        ["tail"], ["outn", "outp"], ["rgcm", "rep"])
+    z3 = mos_row("quad_b", center, z2, [
+        ("pair_dummy", "vss", "vss", "vss"), ("pair_unit", "tail", "rep", "outp"),
+        ("pair_unit", "tail", "rgcm", "outn"), ("pair_dummy", "vss", "vss", "vss")],
+        ["tail"], ["outn", "outp"], ["rgcm", "rep"])
+    z4 = res_row("rl", center - res_width("rl_unit", 4) / 2, z3, [
+        ("rl_unit", "vss", "vss"), ("rl_unit", "outn", "vdd"), ("rl_unit", "outp", "vdd"),
+        ("rl_unit", "vss", "vss")], ["outn", "outp"], ["vdd"])
+
+    # Substrate taps and rails on vss
+    tap(-half, center + side, y1)
+    for y in (z1, z2, z3, z4):
+        tap(center - side, center + side, y)
+    rails += [(center - side, y1, z4), (center + side - 0.5, y1, z4)]
+    for x, y_low, y_high in rails:
+        rect("met1", x, y_low, x + 0.5, y_high)
+    label("vss", "met1", -half + 0.25, y0)
+
+    # Vertical wires inside the input column
+    trunk("sdeg_m", -5.0, [("rs_top", "sdeg_m"), ("ms", "sdeg_m")])
+    trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms", "sdeg_r")])
+    trunk("spre", -1.5, [("ms", "spre"), ("rb_top", "spre")])
+    trunk("inr", 1.5, [("ms", "inr"), ("mb", "inr"), ("m1", "inr")])
+    trunk("bdeg_m", 11.0, [("mb", "bdeg_m"), ("re_bottom", "bdeg_m")])
+    trunk("bdeg_r", 10.0, [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
+
+    # Loop-break ports over the booster loads, each pair side by side
+    pair_m, pair_r = tracks["m1", "cgatem"].y, tracks["m1", "cgater"].y
+    trunk("boostm", -9.0, [("mb", "boostm"), ("rb_bottom", "boostm")], pin=pair_m)
+    trunk("cgatem", -10.0, [("m1", "cgatem")], pin=pair_m)
+    trunk("boostr", -7.0, [("mb", "boostr"), ("rb_bottom", "boostr")], pin=pair_r)
+    trunk("cgater", -6.0, [("m1", "cgater")], pin=pair_r)
+
+    # Input and bias ports on the left edge
+    trunk("inm", -14.0, [("ms", "inm"), ("mb", "inm"), ("m1", "inm")], pin=tracks["m1", "inm"].y)
+    wire = tracks["ms", "vbd"]
+    wire.reach(-15.0)
+    label("vbd", "met2", -15.0, wire.y)
+
+    # Stage outputs, supply and post-amplifier wiring
+    trunk("rgcm", 14.0, [("m1", "rgcm"), ("rd_bottom", "rgcm"), ("quad_a", "rgcm"), ("quad_b", "rgcm")],
+          pin=tracks["m1", "rgcm"].y)
+    trunk("rep", 17.6, [("m1", "rep"), ("rd_bottom", "rep"), ("quad_a", "rep"), ("quad_b", "rep")],
+          pin=tracks["m1", "rep"].y)
+    trunk("vdd", 15.8, [("rb_top", "vdd"), ("rd_top", "vdd"), ("rl_top", "vdd")], pin=tracks["rl_top", "vdd"].y)
+    trunk("tail", center, [("tail", "tail"), ("quad_a", "tail"), ("quad_b", "tail")])
+    trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
+          pin=tracks["rl_bottom", "outn"].y)
+    trunk("outp", center + side + 2.0, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
+          pin=tracks["rl_bottom", "outp"].y)
+    wire = tracks["tail", "vbn"]
+    wire.reach(center + side + 3.0)
+    label("vbn", "met2", center + side + 3.0, wire.y)
+
+    draw_tracks()
+
+
+def main():
+    global cells
+    print("layout: generating device cells with Magic")
+    cells = generate_devices()
+    print("layout: placing and wiring tia_core")
+    draw()
+
+    # write the core with its device cells
+    library = gdstk.Library("liftia")
+    library.add(top, *top.dependencies(True))
+    OUT.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(OUT))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"layout: wrote {OUT.relative_to(ROOT)}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
