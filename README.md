@@ -67,7 +67,7 @@ Each resistor is drawn as one piece, because a second series piece would add a c
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-The figures below come from one run of `signoff run signoff/core.toml` at commit 44b244c (drc, lvs, pex, the bandwidth row at the four corners and the dummy-gate fault) and from `signoff sim signoff/liftia.toml ac --corner tt` with and without `--schematic` at the same commit, at iavg = 200 uA. The other rows of signoff/liftia.toml were not rerun on the extracted core.
+The figures below come from one run of `signoff run signoff/core.toml` at commit 44b244c (drc, lvs, pex, the bandwidth row at the four corners and the dummy-gate fault) and from `signoff sim signoff/liftia.toml ac --corner tt` with and without `--schematic` at the same commit, at iavg = 200 uA. On the extracted core, ac was also run alone at the other three corners, stb_boost and noise at ff_cold and rgc at tt, and every row they print was met. The whole of signoff/liftia.toml has not been run on the extracted core.
 
 | Figure | Extracted core | Schematic |
 |---|---|---|
