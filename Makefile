@@ -1,15 +1,16 @@
 # Liftia front end
 
 CONFIG := signoff/liftia.toml
+CONFIGS := $(CONFIG) signoff/core.toml signoff/crossings.toml
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom crossings junction tables clean
+.PHONY: all typical plots test pytest signoff pending headroom crossings junction tables layout layout-plot clean
 
 all: typical plots
 
-# Run the whole circuit at the typical corner
-typical:
+# Run the whole circuit at the typical corner, with tia_core extracted
+typical: layout
 	$(SIM) ac --corner tt
 	$(SIM) prbs --corner tt
 
@@ -28,8 +29,8 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -40,17 +41,25 @@ headroom:
 	$(PYTHON) scripts/headroom.py ss_cold ss_hot
 
 # Run the block and whole-circuit benches at the crossings, and tabulate them in doc/crossings.rst
-crossings:
+crossings: layout
 	$(PYTHON) scripts/crossings.py
 
 # Compare the followers' estimated p-well junction with the kit's diode at every corner
-junction:
+junction: layout
 	$(PYTHON) scripts/junction.py
 
 # Build the gm/ID and fT tables and their plots
 tables:
 	$(PYTHON) scripts/gmid_tables.py build
 	$(PYTHON) scripts/gmid_tables.py plot
+
+# Draw tia_core into build/gds
+layout:
+	$(PYTHON) scripts/layout_tia_core.py
+
+# Draw the layout picture for the docs
+layout-plot: layout
+	$(PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/img/layout_tia_core.png
 
 clean:
 	rm -rf build
