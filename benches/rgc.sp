@@ -36,14 +36,15 @@ let sink_main_ua = v(xcore.xmain.sdeg) / (v(calmain) / 100u) * 1e6
 let sink_replica_ua = v(xcore.xreplica.sdeg) / (v(calmain) / 100u) * 1e6
 let sink_pre_ua = v(xcore.spre) / (v(calpre) / 10u) * 1e6
 let reference_ua = v(xbias.vdeg) / (v(calref) / 10u) * 1e6
-let ratio_main = sink_main_ua / (ibench * 1e6)
-let ratio_pre = sink_pre_ua / (ibench * 1e6)
+let ibench_ua = ibench * 1e6
+let ratio_main = sink_main_ua / ibench_ua
+let ratio_pre = sink_pre_ua / ibench_ua
 let input_v = v(pd)
 let output_v = v(rgcm)
 let drop_rb_v = v(vdd) - v(boostm)
 let postamp_cm_v = (v(postp) + v(postn)) / 2
 let buffer_cm_v = (v(outp) + v(outn)) / 2
-print sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre
+print ibench_ua sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre
 print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
 
 * transimpedance of the main stage into the post-amplifier

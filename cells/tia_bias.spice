@@ -2,20 +2,54 @@
 
 .subckt tia_bias ibias vbn vbnc vbd vdd vss
 
+* Every cascode gate here is ibias itself or vpc, and vpc draws its current from the bench diode, not
+* from the PMOS mirror. Never take a cascode gate from vbnc or another output: the mirror would then
+* feed its own cascode and could stay off from 0 V.
+
 * bench current input
-* gm/ID 9.5 at 5 uA/um, L = 1 for matching
-xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpull vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Self-biased cascode. 0.34 V across xrcn (0.28 to 0.42 V over the corners) lifts the cascode gates
+* above ngate and leaves xmin at least 0.14 V above saturation.
+* gm/ID 12.6 at 2.5 uA/um, L = 1 for matching
+xmin nmid ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four times the W/L of xmin, so that the cascode's own Vgs takes little of the drop across xrcn
+xminc ngate ibias nmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 34 kohm
+xrcn ibias ngate vss sky130_fd_pr__res_high_po w=0.35 l=34
+
+* pull-down into the PMOS mirror
+* a copy of the input pair, so xmpull sits at the drain voltage of xmin
+xmpull npull ngate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpullc vbp ibias npull vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS cascode gate, 5 uA
+xmpb nbias ngate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpbc vpc ibias nbias vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gm/ID 4.8 at 2.5 uA/um, far enough below the cascodes' own drive to hold the mirror drains
+* 0.27 to 0.42 V below vdd over the corners
+xmpcd vpc vpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS mirror, 10 uA a unit
-* gm/ID 8.8 at 1.6 uA/um
-* Every branch below is fed from the bench current through plain mirrors, so there is no zero-current state at power-up.
-xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpn1 vbnraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpn2 vbnraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpc vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpd1 vbdraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmpd2 vbdraw vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The units are pfet_01v8 and only the cascodes lvt. With lvt units the input cascode falls into triode
+* at ff 85 C, where an lvt unit has 0.46 V of Vsg against 0.2 V of Vdsat. A pfet_01v8 unit keeps vbp
+* at 0.53 V at ss -40 C, enough for the cascoded pull-down.
+* gm/ID 15.7 at 0.21 uA/um, about 1.3 % sigma a unit from the wide gate
+* lvt cascodes at gm/ID 14.5 and 0.42 uA/um, Vdsat at most 0.12 V
+xmpd pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpdc vbp vpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* vbn branch, 20 uA
+xmpn1 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpn2 pn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpnc vbnraw vpc pn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+
+* vbnc branch, 10 uA
+xmpc pc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpcc vbnc vpc pc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* vbd branch, 20 uA
+xmpd1 pdg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpd2 pdg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmpdgc vbdraw vpc pdg vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * distributed NMOS reference, 20 uA
 * gm/ID 12.7 at 5 uA/um. Every vbn mirror is a multiple of w=2 l=0.5 per 10 uA, and the reference is two
