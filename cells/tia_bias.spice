@@ -3,8 +3,8 @@
 .subckt tia_bias ibias vbn vbnc vbd vdd vss
 
 * Every cascode gate here is ibias itself or vpc, and vpc draws its current from the bench diode, not
-* from the PMOS mirror. Never take a cascode gate from vbnc or another output: the mirror would then
-* feed its own cascode and could stay off from 0 V.
+* from the PMOS mirror. Never take a cascode gate from vbnc or another output, because the mirror would
+* then feed its own cascode and could stay off from 0 V.
 
 * bench current input
 * Self-biased cascode. 0.34 V across xrcn (0.28 to 0.42 V over the corners) lifts the cascode gates
