@@ -56,3 +56,50 @@ Stacked tail reported short
 ---------------------------
 The OTA's 1.5 uA tail was two stacked devices, and the headroom listing showed the lower one 68 to 108 mV
 below saturation, as a stacked device always is. It is now one w=0.6 l=1 device.
+
+Cascoded bias mirror in triode
+------------------------------
+The first cascoded tia_bias used pfet_01v8_lvt for the mirror units and their cascodes, with the units at
+w=6 l=1 in strong inversion. Every unit sat 9 to 20 mV below saturation at every corner, because the
+diode that makes the cascode gate (vpc, then w=1 l=1) left them too little source-drain voltage. A wider
+and weaker vpc diode cured that, but the input cascode then fell 99 to 100 mV into triode at the ff 85 C
+crossings. In a wide-swing input branch the unit's Vsg must cover both devices' Vdsat plus margin, and an
+lvt unit there has 0.46 V of Vsg against about 0.2 V of Vdsat for each device, whatever its W and L. The
+units are now pfet_01v8 (w=48 l=1, 10 uA) with lvt cascodes, which holds vbp at 0.53 V at ss_cold.
+
+Bias input cascode short at the hot crossings
+---------------------------------------------
+The self-biased cascode of the bench-current input kept only 69 to 76 mV of margin at the hot crossings
+with low resistance, where the drop across its resistor is smallest. The resistor became 34 kohm and the
+cascodes four times the W/L of the devices they stack on, which leaves at least 142 mV.
+
+Gate contacts of multi-finger devices
+-------------------------------------
+For nf above 1 at l=0.15 the kit's generator alternates the gate contacts top and bottom, and the bottom
+pads alone fail the met1 minimum area. The layout asks for top contacts only (min_allc 0, topc 1, botc 0)
+and joins them with a poly, li, npc and met1 bar.
+
+Wide-metal spacing to the rail
+------------------------------
+A dummy RS head tied to vss is 5.6 um wide, so it counts as wide metal, and it sat 0.27 um from the vss
+rail against the 0.28 um rule (m1.3ab). The rails moved out to 0.37 um.
+
+Lone met3 pins under minimum area
+---------------------------------
+The cgatem and cgater pins had one via each, which left 0.16 um2 of met3 against 0.24 um2 (m3.6). A lone
+pin is now stretched to 1 um.
+
+Open vss on the resistor band
+-----------------------------
+The RE top heads were tied to the top of their own row, but xrpre beside them is taller, so the band's tap
+strip sat higher and four dummy heads stayed open in lvs. A tap strip now runs at the RE row top.
+
+Tap contact enclosure
+---------------------
+Magic's licon.7 found 0.115 um of tap enclosure at a strip end against 0.12 um. The contacts are now
+counted from the strip length less 0.5 um.
+
+Booster dummies open in lvs
+---------------------------
+The MB dummies reused the unit cell, whose stripe metal covers only half the stripe, so their tie to the
+tap missed the drain metal. Dummies now have cells of their own with full stripes.
