@@ -11,14 +11,23 @@ xm1 out cgate in vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=
 * The source resistor sets the booster gain near RB/RE (2.6), so the gain moves little with the drop across RB
 * and the booster loop stays well damped from ss_cold to ff_cold.
 xmb boost in bdeg vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrb vdd boost vss sky130_fd_pr__res_high_po w=1.41 l=16
-xre bdeg vss vss sky130_fd_pr__res_high_po w=1.41 l=5.3
+* RB and RE are each two series halves, for the interleaved layout. The second half brings a second
+* pair of contact heads (about 221 ohm at 1.41 um), so each half is shortened to keep the single
+* resistor's value at tt: RB 7.4 um for 16 um, RE 2.05 um for 5.3 um.
+xrb1 vdd rb_middle vss sky130_fd_pr__res_high_po w=1.41 l=7.4
+xrb2 rb_middle boost vss sky130_fd_pr__res_high_po w=1.41 l=7.4
+xre1 bdeg re_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xre2 re_middle vss vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 
 * load, 0.4 V at 250 uA
-xrd vdd out vss sky130_fd_pr__res_high_po w=1.41 l=5.75
+* halves of 2.27 um stand for the single 5.75 um load, shortened for the second pair of heads
+xrd1 vdd rd_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xrd2 rd_middle out vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
 * degenerated input bias sink
 * 11 copies of the vbd reference at its gm/ID of 12.5 and 5 uA/um, 0.17 V across the resistor
 xms in vbd sdeg vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.8 as=12.8 pd=88.6 ps=88.6
-xrs sdeg vss vss sky130_fd_pr__res_high_po w=5.73 l=12.5
+* halves of 5.61 um stand for the single 12.5 um resistor, shortened for the second pair of heads (about 59 ohm)
+xrs1 sdeg rs_middle vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 .ends tia_rgc

@@ -37,12 +37,13 @@ MOS = {
     "tail_unit": ("nfet_01v8", 5, 0.5, 8),
     "tail_dummy": ("nfet_01v8", 5, 0.5, 2),
 }
+# rs, rb, re and rd units are the series halves of tia_rgc, while rpre and rl are whole
 RES = {
-    "rs_unit": ("5p73", 12.5),
-    "rb_unit": ("1p41", 16),
+    "rs_unit": ("5p73", 5.61),
+    "rb_unit": ("1p41", 7.4),
     "rpre_unit": ("1p41", 20),
-    "re_unit": ("1p41", 5.3),
-    "rd_unit": ("1p41", 5.75),
+    "re_unit": ("1p41", 2.05),
+    "rd_unit": ("1p41", 2.27),
     "rl_unit": ("1p41", 1.85),
 }
 
@@ -293,7 +294,12 @@ def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
                                           (upper, s.top, top_tracks, y_next)):
             hx0, hy0, hx1, hy1 = head[0] + ox, head[1] + oy, head[2] + ox, head[3] + oy
             if net == "vss":
-                rect("met1", hx0, min(hy0, toward), hx1, max(hy1, toward))
+                # A wide head tied by its whole width would join the tap strip into large metal1
+                # and widen the met1 spacing around it (met1.3a), so it gets three narrow straps.
+                straps = [(hx0, hx1)] if s.width < 3 else [(middle + dx - 0.25, middle + dx + 0.25)
+                                                            for dx in (-2, 0, 2)]
+                for sx0, sx1 in straps:
+                    rect("met1", sx0, min(hy0, toward), sx1, max(hy1, toward))
                 continue
             wire = wires[net]
             for dx in ((-0.3, 0.3) if s.width < 3 else (-2, -1, 0, 1, 2)):
@@ -306,6 +312,18 @@ def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
     return y_next
 
 
+def lone_resistor(name, x, wire, x_rail):
+    """Place one resistor upright with its bottom head on a track, and tie its top head to a rail."""
+    s = Resistor(cells[name])
+    ox = x - (s.poly[0] + s.poly[2]) / 2
+    oy = wire.y - (s.bottom[1] + s.bottom[3]) / 2
+    top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
+    for dx in (-0.3, 0.3):
+        via1(x + dx, wire.y)
+        wire.reach(x + dx)
+    rect("met1", s.top[0] + ox, s.top[1] + oy, x_rail, s.top[3] + oy)
+
+
 def draw_tracks():
     for wire in tracks.values():
         if wire.x0 is not None:
@@ -315,13 +333,19 @@ def draw_tracks():
 def draw():
     # Column of the two input stages
     # Main (m) and replica (r) units are placed m r r m, so that both share one centroid in each row.
+    # Every resistor of tia_rgc is two series halves, a main half at each end of its row and both
+    # replica halves in the middle, and each pair is joined by a track over the heads away from the
+    # MOS rows.
     half = 13.0
     inner = half - 0.82
     rails = []
     y0 = 0.0
     y1 = res_row("rs", -inner, y0, [
-        ("rs_unit", "vss", "vss"), ("rs_unit", "vss", "sdeg_m"),
-        ("rs_unit", "vss", "sdeg_r"), ("rs_unit", "vss", "vss")], [], ["sdeg_m", "sdeg_r"])
+        ("rs_unit", "vss", "vss"), ("rs_unit", "rs_middle_m", "sdeg_m"),
+        ("rs_unit", "rs_middle_r", "sdeg_r"), ("rs_unit", "rs_middle_r", "vss"),
+        ("rs_unit", "rs_middle_m", "vss"), ("rs_unit", "vss", "vss")],
+        ["rs_middle_m", "rs_middle_r"], ["sdeg_m", "sdeg_r"])
+    x_rs_right = -inner + res_width("rs_unit", 6)
     y2 = mos_row("ms", 0, y1, [
         ("ms_dummy", "vss", "vss", "vss"), ("ms_unit", "sdeg_m", "vbd", "inm"),
         ("ms_unit", "sdeg_r", "vbd", "inr"), ("pre_unit", "spre", "vbd", "inr"),
@@ -338,24 +362,39 @@ def draw():
         ("m1_unit", "inm", "cgatem", "rgcm"), ("m1_dummy", "vss", "vss", "vss")],
         ["inm", "inr"], ["rgcm", "rep"], ["cgatem", "cgater"])
 
-    # Resistor band: booster loads and the pre-offset resistor on the left, output loads and booster
-    # source resistors on the right
+    # Resistor band: booster loads on the left, output loads under the booster source resistors on
+    # the right, with the boost and output heads at the bottom next to the common-gate row
+    # The vdd track is the lowest in both bottom rows, so the booster loads' vdd runs straight on
+    # through the output loads to the supply trunk.
     y_band_left = res_row("rb", -inner, y4, [
-        ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "vdd"), ("rb_unit", "boostr", "vdd"),
-        ("rb_unit", "vss", "vss"), ("rpre_unit", "vss", "spre")], ["boostm", "boostr"], ["vdd", "spre"])
-    x_right_group = inner - res_width("rd_unit", 4)
+        ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "rb_middle_m"),
+        ("rb_unit", "boostr", "rb_middle_r"), ("rb_unit", "vdd", "rb_middle_r"),
+        ("rb_unit", "vdd", "rb_middle_m"), ("rb_unit", "vss", "vss")],
+        ["vdd", "boostm", "boostr"], ["rb_middle_m", "rb_middle_r"])
+    x_left_group = -inner + res_width("rb_unit", 6)
+    x_right_group = inner - res_width("rd_unit", 6)
     y_mid = res_row("rd", x_right_group, y4, [
-        ("rd_unit", "vss", "vss"), ("rd_unit", "rgcm", "vdd"), ("rd_unit", "rep", "vdd"),
-        ("rd_unit", "vss", "vss")], ["rgcm", "rep"], ["vdd"])
+        ("rd_unit", "vss", "vss"), ("rd_unit", "vdd", "rd_middle_m"),
+        ("rd_unit", "vdd", "rd_middle_r"), ("rd_unit", "rep", "rd_middle_r"),
+        ("rd_unit", "rgcm", "rd_middle_m"), ("rd_unit", "vss", "vss")],
+        ["vdd", "rgcm", "rep"], ["rd_middle_m", "rd_middle_r"])
     y_band_right = res_row("re", x_right_group, y_mid, [
-        ("re_unit", "vss", "vss"), ("re_unit", "bdeg_m", "vss"), ("re_unit", "bdeg_r", "vss"),
-        ("re_unit", "vss", "vss")], ["bdeg_m", "bdeg_r"], [])
+        ("re_unit", "vss", "vss"), ("re_unit", "vss", "re_middle_m"),
+        ("re_unit", "vss", "re_middle_r"), ("re_unit", "bdeg_r", "re_middle_r"),
+        ("re_unit", "bdeg_m", "re_middle_m"), ("re_unit", "vss", "vss")],
+        ["bdeg_m", "bdeg_r"], ["re_middle_m", "re_middle_r"])
     y5 = max(y_band_left, y_band_right)
-    for y in (y0, y2, y3, y4, y5):
+    tap(-half, x_rs_right + 0.82, y0)
+    for y in (y2, y3, y4, y5):
         tap(-half, half, y)
     for y in {y_mid, y_band_right} - {y5}:
         tap(x_right_group - 0.9, half, y)
-    rails += [(-half, y0, y5), (half - 0.5, y0, y5)]
+    if y_band_left != y5:
+        tap(-half, x_left_group + 0.9, y_band_left)
+    rails += [(-half, y0, y5), (half - 0.5, y1, y5), (x_rs_right + 0.32, y0, y1)]
+
+    # Pre-offset resistor upright beyond the left rail, its lower head on the spre track
+    lone_resistor("rpre_unit", -half - 2.9, tracks["ms", "spre"], -half + 0.25)
 
     # Column of the post-amplifier, its pair in a common-centroid quad
     center = 28.5
@@ -387,7 +426,6 @@ def draw():
     # Vertical wires inside the input column
     trunk("sdeg_m", -5.0, [("rs_top", "sdeg_m"), ("ms", "sdeg_m")])
     trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms", "sdeg_r")])
-    trunk("spre", -1.5, [("ms", "spre"), ("rb_top", "spre")])
     trunk("inr", 1.5, [("ms", "inr"), ("mb", "inr"), ("m1", "inr")])
     trunk("bdeg_m", 11.0, [("mb", "bdeg_m"), ("re_bottom", "bdeg_m")])
     trunk("bdeg_r", 10.0, [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
@@ -410,7 +448,10 @@ def draw():
           pin=tracks["m1", "rgcm"].y)
     trunk("rep", 17.6, [("m1", "rep"), ("rd_bottom", "rep"), ("quad_a", "rep"), ("quad_b", "rep")],
           pin=tracks["m1", "rep"].y)
-    trunk("vdd", 15.8, [("rb_top", "vdd"), ("rd_top", "vdd"), ("rl_top", "vdd")], pin=tracks["rl_top", "vdd"].y)
+    supply = tracks["rb_bottom", "vdd"]
+    assert supply.y == tracks["rd_bottom", "vdd"].y
+    supply.reach(15.8)
+    trunk("vdd", 15.8, [("rd_bottom", "vdd"), ("rl_top", "vdd")], pin=tracks["rl_top", "vdd"].y)
     trunk("tail", center, [("tail", "tail"), ("quad_a", "tail"), ("quad_b", "tail")])
     trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
           pin=tracks["rl_bottom", "outn"].y)
