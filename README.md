@@ -61,22 +61,31 @@ The project's own rows in the same run: the output step after power-up is within
 
 tia_core is drawn by scripts/layout_tia_core.py. The MOS and res_high_po cells come from the kit's Magic generators, which the script runs into build/layout. It then places the cells and draws every wire, via, tap strip and port label with gdstk, and writes build/gds/tia_core.gds. Neither file is committed.
 
-The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, the bias sinks MS with the replica's pre-offset sink xmpre in the middle, the boosters MB, the common-gate devices M1, and a band of resistors (RB and xrpre on the left, RD under RE on the right). Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The post-amplifier column holds the tail, the input pair as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the loads. Every row ends in a dummy at each side, with gate, source and drain on vss, or both resistor heads on vss. Tap strips on vss run between all rows.
+The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, the bias sinks MS with the replica's pre-offset sink xmpre in the middle, the boosters MB, the common-gate devices M1, and a band of resistors (RB on the left, RD under RE on the right). The RS row is wider than the column and runs on under the post-amplifier. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The post-amplifier column holds the tail, the input pair as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the loads. Every row ends in a dummy at each side, with gate, source and drain on vss, or both resistor heads on vss. Tap strips on vss run between all rows.
 
-Each resistor is drawn as one piece, because a second series piece would add a contact head of about 220 ohm (res_high_po, 1.41 um wide) and change the circuit. The main and replica resistors therefore sit side by side between dummies rather than in common centroid.
+Each resistor of tia_rgc (RB, RE, RD and RS) is two series halves in the netlist, and its row holds them main, replica, replica, main, so the resistors share one centroid as the MOS units do. A half is shorter than half the single length, because the second half brings a second pair of contact heads (about 221 ohm at 1.41 um wide). The halves of one resistor are joined by a met2 track over the heads on the side away from the MOS rows, and the heads on boostm, boostr, rgcm and rep face the common-gate row. The post-amplifier loads xr1 and xr2 are single pieces side by side between dummy resistors.
+
+The heads have no temperature coefficient in the kit's model, so a pair matches its single resistor only at tt. An operating-point run of each pair against the single resistor, through the kit's models with the lengths of commit adcf6c4, gave these ratios:
+
+| Resistor | Halves | tt | ss, 85 C, high passives | ff, -40 C, low passives |
+|---|---|---|---|---|
+| RB | 2 x 7.4 um for 16 um | 1.0004 | 0.9980 | 1.0035 |
+| RE | 2 x 2.05 um for 5.3 um | 1.0010 | 0.9946 | 1.0092 |
+| RD | 2 x 2.27 um for 5.75 um | 0.9995 | 0.9935 | 1.0072 |
+| RS | 2 x 5.61 um for 12.5 um | 1.0003 | 0.9970 | 1.0046 |
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-The figures below come from one run of `signoff run signoff/core.toml` at commit 44b244c (drc, lvs, pex, the bandwidth row at the four corners and the dummy-gate fault) and from `signoff sim signoff/liftia.toml ac --corner tt` with and without `--schematic` at the same commit, at iavg = 200 uA. On the extracted core, ac was also run alone at the other three corners, stb_boost and noise at ff_cold and rgc at tt, and every row they print was met. The whole of signoff/liftia.toml has not been run on the extracted core.
+The figures below come from one run of `signoff run signoff/core.toml` at commit adcf6c4 (drc, lvs, pex, the bandwidth row at the four corners and the dummy-gate fault) and from `signoff sim signoff/liftia.toml ac --corner tt` with and without `--schematic` at the same commit, at iavg = 200 uA. On the extracted core, ac was also run alone at the other three corners, stb_boost and noise at ff_cold and rgc at tt, and every row they print was met. The whole of signoff/liftia.toml has not been run on the extracted core.
 
 | Figure | Extracted core | Schematic |
 |---|---|---|
-| drawn area | 3760.7 um2 (56.8 x 66.2 um) | |
-| wiring capacitance (pex, all nets) | 153 fF | |
-| -3 dB bandwidth at tt | 1124.7 MHz | 1283.9 MHz |
-| transimpedance at 100 MHz, tt | 70.10 dBohm | 69.57 dBohm |
+| drawn area | 2893.4 um2 (58.4 x 49.5 um) | |
+| wiring capacitance (pex, all nets) | 167 fF | |
+| -3 dB bandwidth at tt | 1115.5 MHz | 1285.6 MHz |
+| transimpedance at 100 MHz, tt | 70.09 dBohm | 69.57 dBohm |
 | peaking at tt | 0.81 dB | 0.745 dB |
-| -3 dB bandwidth, worst of four corners | 945.9 MHz (ss_hot) | |
+| -3 dB bandwidth, worst of four corners | 943.3 MHz (ss_hot) | |
 
 ![tia_core layout](doc/img/layout_tia_core.png)
 
