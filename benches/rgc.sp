@@ -23,7 +23,8 @@ iloop pd 0 dc {iavg+30u}
 * resistor copies, read at the corner, to turn the sinks' source voltages into currents
 * Each copy must keep the geometry of the resistor it stands for in tia_rgc, tia_core and tia_bias.
 icalmain 0 calmain 100u
-xcalmain calmain 0 0 sky130_fd_pr__res_high_po w=5.73 l=12.5
+xcalmain1 calmain calmid 0 sky130_fd_pr__res_high_po w=5.73 l=5.61
+xcalmain2 calmid 0 0 sky130_fd_pr__res_high_po w=5.73 l=5.61
 icalpre 0 calpre 10u
 xcalpre calpre 0 0 sky130_fd_pr__res_high_po w=1.41 l=20
 icalref 0 calref 10u
