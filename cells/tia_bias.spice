@@ -57,7 +57,7 @@ xmpdgc vbdraw vpc pdg vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.
 xmvbn vbnraw vbnraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate, one overdrive above vbn
-* gm/ID 4.5 at 10 uA/um, a quarter of the unit W/L
+* gm/ID 4.5 at 10 uA/um, an eighth of the unit W/L
 xmvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * degenerated reference for the degenerated sinks, 20 uA

@@ -15,6 +15,7 @@ cpw1 outp vdd 69f
 cpw2 outn vdd 69f
 
 * sinks, 30 units of the vbn mirror each
+* A single wide device copies the w=4 reference high (narrow-width shift), so each carries 320 to 370 uA.
 xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 .ends tia_buffer

@@ -27,7 +27,7 @@ Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reac
 |---|---|---|
 | pd | in | photodiode anode, photocurrent flows into the pin |
 | outp, outn | out | differential output into the limiting amplifier, outp rises with light |
-| ibias | in | 10 uA bench current into a diode-connected NMOS |
+| ibias | in | 10 uA bench current into a self-biased NMOS cascode; the pin sits at 1.0 to 1.14 V |
 | vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
 ## Results
