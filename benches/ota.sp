@@ -37,13 +37,27 @@ rsrcn sn senn 1k
 
 .control
 save all @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm9.msky130_fd_pr__nfet_01v8[gm]
+save @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id]
 
 * measure the operating point
 op
 let supply_ua = -1e6*i(vdut)
 let offset_mv = 1e3*(v(senp) - v(senn))
+let gm1_us = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm2_us = 1e6*@m.xdut.xm9.msky130_fd_pr__nfet_01v8[gm]
+let stage2_ua = 1e6*@m.xdut.xm9.msky130_fd_pr__nfet_01v8[id]
+let tail_v = v(xdut.tail)
+let fold_v = v(vdda) - (v(xdut.f1) + v(xdut.f2))/2
+let o1_v = v(xdut.o1)
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
+echo "gm1_us = $&gm1_us"
+echo "gm2_us = $&gm2_us"
+echo "stage2_ua = $&stage2_ua"
+echo "tail_v = $&tail_v"
+echo "fold_v = $&fold_v"
+echo "o1_v = $&o1_v"
 
 * sweep the sink through the OTA, drain at 0.6 V
 dc vset 0.4 1.3 0.002
@@ -78,9 +92,12 @@ meas ac gain_dc_db find gain_db at=1m
 meas ac fu_hz when gain_db=0
 meas ac phase_fu find phase_deg when gain_db=0
 let pm = 180 + phase_fu
+* phase left at 5 MHz, where the loop gain is about -20 dB at the highest crossover
+meas ac phase_5m find phase_deg at=5meg
 echo "gain_db = $&gain_dc_db"
 echo "fu_hz = $&fu_hz"
 echo "pm_deg = $&pm"
+echo "phase_5mhz_deg = $&phase_5m"
 
 * estimate the offset loop as Zt(DC) times sink gm times the open loop
 * The front end is taken as flat here, so its own poles are not in these figures.
@@ -111,6 +128,12 @@ let imax_ua = 1e6*imax
 echo "sink_margin_35u_d05_mv = $&m_lo5"
 echo "sink_margin_230u_d05_mv = $&m_hi5"
 echo "sink_max_d05_ua = $&imax_ua"
+
+* hold the inputs at the lowest level of the followers, 0.80 V
+alter vcm dc = 0.8
+op
+let tail_080_v = v(xdut.tail)
+echo "tail_080_v = $&tail_080_v"
 .endc
 
 .end

@@ -32,6 +32,10 @@ meas ac fcross when gain=1 fall=1
 meas ac phcross find phase at=fcross
 let pm_deg = 180 + phcross
 let fcross_khz = fcross / 1e3
-print pm_deg fcross_khz
+
+* least return difference over the band where the loop can shape the response
+let return_diff = abs(1 + loop)
+meas ac return_min min return_diff from=100k to=100meg
+print pm_deg fcross_khz return_min
 .endc
 .end

@@ -2,47 +2,71 @@
 
 .subckt tia_offset senp senn ctl sg drain vbn vbnc vdd vss
 
-* The OTA output is ctl. The filter capacitor and the sink gate are on sg, and the product top joins the two.
+* The first stage folds into an NMOS mirror and the second stage is an NMOS common-source device, so o1,
+* ctl and sg are referred to vss, the sink's own source. Nothing that couples them to vdd carries a signal.
 
 * isolate the inputs
-* 19.9 kohm against the pair's gate capacitance puts a pole near 6 MHz, over 20 times the loop crossover
-xrinp senp gp vss sky130_fd_pr__res_high_po_0p35 l=19
-xrinn senn gn vss sky130_fd_pr__res_high_po_0p35 l=19
+* 5.4 kohm against the pair's 1.3 pF puts the input pole near 20 MHz, and the followers see 5 kohm at 1 GHz
+xrinp senp gp vss sky130_fd_pr__res_high_po_0p35 l=4.8
+xrinn senn gn vss sky130_fd_pr__res_high_po_0p35 l=4.8
 
-* drive the input pair
-* lvt keeps 0.28 V across the tail at 0.80 V common mode at ss -40 C, and 320 um2 gives 0.45 mV sigma on the pair
-* gm/ID is 24 at 0.75 uA
-xm1 o1 gp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm2 d2 gn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* mirror the pair current
-* gm/ID of 5.7 refers the load's mismatch to 0.3 mV at the input
-* An lvt load is used because a pfet_01v8 load needs 1.26 V of Vsg at ss -40 C, which leaves the pair
-* less than 50 mV above saturation at 0.90 V common mode.
-xm3 o1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* bias the tail
-* W/L of 0.6 is 0.15 of the unit, 1.5 uA
+* drive the fold nodes
+* lvt keeps 0.33 V across the tail at ss_cold, 320 um2 gives 0.43 mV sigma on the pair, gm/ID 23 at 0.9 uA
+xm1 f1 gp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 f2 gn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 0.15 of the unit W/L, about 1.9 uA at tt
 xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 
+* source the fold nodes
+* 5/6 of the pb diode, so each cascode carries a third of the fold current and stays on under mismatch.
+* At gm/ID 4 the two sources add 0.30 mV sigma at the input, and Vdsat stays under 0.45 V at ss_hot.
+xm3 f1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 f2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode into o1 and the mirror
+* gm/ID 14 at 0.5 uA, with a small gate because its Cgs loads the fold node
+xm5 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6 d2 vbpc f2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror to o1
+* gm/ID 7 adds 0.24 mV sigma at the input and keeps d2 low enough for xm6 at ss_hot
+xm7 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm8 o1 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias the fold sources
+* a copy of the tail current, cascoded so that the fold current does not move with vdd
+xmpb1 pbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xmpb2 pb vbnc pbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=20 ad=1.39 as=1.39 pd=10.18 ps=10.18
+
+* bias the cascodes
+* A pfet_01v8 diode sits one threshold step above the lvt cascodes, which leaves the fold sources 0.52 to
+* 0.67 V at the four corners and tracks both thresholds.
+xmcb vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+xmcp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
 * drive the output
-* current density matched to the load, so o1 sits within 30 mV of d2 and the systematic offset stays under 0.2 mV
-* gm2 is about 180 uS at 30 uA
-xm6 ctl o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* 1.6 uA/um keeps xm7 at least 70 mV above saturation at both cold corners
-xm7c ctl vbnc m7 vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* three units, 30 uA
-xm7 m7 vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* gm2 of 1.2 to 1.6 mS at 110 to 130 uA places the output pole with the sg filter near 70 MHz
+xm9 ctl o1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 16 times the load diode
+xm10 ctl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* bias the output load
+* one vbn unit, cascoded, about 8 uA
+xmlb1 pln vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlb2 pbl vbnc pln vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlp pbl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * integrate on the Miller capacitor
-* 11.9 kohm stays above 1/gm2 (5.8 kohm at ss 85 C) and leaves a left-half-plane zero near 0.9 MHz
-xrz o1 cz vss sky130_fd_pr__res_high_po_0p69 l=24
-* 25.8 pF sets f_u = gm1/(2 pi Cc) to 108 kHz, 94 to 128 kHz over the corners
+* 1.6 kohm, about twice 1/gm2, puts the left-half-plane zero near 7 MHz, 17 times the highest crossover.
+* A larger resistor flattens the loop gain at a few MHz and a smaller one leaves the first stage's lag
+* uncorrected; both lower the least return difference.
+xrz o1 cz vss sky130_fd_pr__res_high_po_1p41 l=5.5
+* 25.8 pF sets f_u = gm1/(2 pi Cc) to 90 to 180 kHz over the corners
 xcc cz ctl sky130_fd_pr__cap_mim_m3_1 w=114 l=113
 
 * filter the sink gate
-* 3.0 pF against 1/gm2 places the pole at 9 MHz or more, over 40 times the loop crossover
+* 3.0 pF holds the second stage's noise on sg near sqrt(kT/C)
 xcf sg vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * sink the average input current

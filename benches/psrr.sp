@@ -1,0 +1,27 @@
+Liftia supply to differential output
+
+.include ../cells/liftia.spice
+.include ../cells/la_input.spice
+.include fixture.inc
+.param iavg=100u
+
+* ac on the front end's own supply only
+vdd vdd 0 dc {vdd} ac 1
+vddload vddload 0 {vdd}
+xdut pd outp outn ibias vdd 0 liftia
+iphoto 0 phj dc {iavg}
+
+.control
+ac dec 40 10k 1g
+
+* largest supply gain from 100 kHz to 100 MHz
+let supply_gain = db(v(outp) - v(outn))
+meas ac supply_gain_db max supply_gain from=100k to=100meg
+
+* the same below 10 MHz, where the offset loop sets it, and how much of vdd reaches the sink gate
+meas ac supply_gain_loop_db max supply_gain from=100k to=10meg
+let sg_follow = abs(v(xdut.sg))
+meas ac sg_follow_max max sg_follow from=100k to=100meg
+print supply_gain_db supply_gain_loop_db sg_follow_max
+.endc
+.end
