@@ -3,10 +3,10 @@
 .subckt tia_offset senp senn ctl sg drain vbn vbnc vdd vss
 
 * The first stage folds into an NMOS mirror and the second stage is an NMOS common-source device, so o1,
-* ctl and sg are referred to vss, the sink's own source. Nothing that couples them to vdd carries a signal.
+* ctl and sg are referred to vss, the sink's own source, and not to vdd.
 
 * isolate the inputs
-* 5.4 kohm against the pair's 1.3 pF puts the input pole near 20 MHz, and the followers see 5 kohm at 1 GHz
+* 5.7 kohm against the pair's 1.3 pF puts the input pole near 20 MHz, and the followers see 5.7 kohm at 1 GHz
 xrinp senp gp vss sky130_fd_pr__res_high_po_0p35 l=4.8
 xrinn senn gn vss sky130_fd_pr__res_high_po_0p35 l=4.8
 
@@ -19,7 +19,7 @@ xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 p
 
 * source the fold nodes
 * 5/6 of the pb diode, so each cascode carries a third of the fold current and stays on under mismatch.
-* At gm/ID 4 the two sources add 0.30 mV sigma at the input, and Vdsat stays under 0.45 V at ss_hot.
+* At gm/ID 4 the two sources add about 0.3 mV sigma at the input, and Vdsat reaches 0.45 V at ss_hot.
 xm3 f1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 f2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -29,19 +29,19 @@ xm5 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xm6 d2 vbpc f2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror to o1
-* gm/ID 7 adds 0.24 mV sigma at the input and keeps d2 low enough for xm6 at ss_hot
+* gm/ID 7 adds about 0.26 mV sigma at the input and keeps d2 low enough for xm6 at ss_hot
 xm7 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm8 o1 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias the fold sources
-* a copy of the tail current, cascoded so that the fold current does not move with vdd
+* a copy of the tail current, cascoded so that the fold current moves little with vdd
 xmpb1 pbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xmpb2 pb vbnc pbn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=20 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * bias the cascodes
 * A pfet_01v8 diode sits one threshold step above the lvt cascodes, which leaves the fold sources 0.52 to
-* 0.67 V at the four corners and tracks both thresholds.
+* 0.66 V at the four corners and moves with both thresholds.
 xmcb vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xmcp vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -58,7 +58,8 @@ xmlb2 pbl vbnc pln vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xmlp pbl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
 * integrate on the Miller capacitor
-* 1.6 kohm, about twice 1/gm2, puts the left-half-plane zero near 7 MHz, 17 times the highest crossover.
+* 1.55 kohm, about twice 1/gm2, puts the left-half-plane zero near 7 MHz at tt, 13 to 18 times the highest
+* crossover.
 * A larger resistor flattens the loop gain at a few MHz and a smaller one leaves the first stage's lag
 * uncorrected; both lower the least return difference.
 xrz o1 cz vss sky130_fd_pr__res_high_po_1p41 l=5.5
@@ -66,7 +67,7 @@ xrz o1 cz vss sky130_fd_pr__res_high_po_1p41 l=5.5
 xcc cz ctl sky130_fd_pr__cap_mim_m3_1 w=114 l=113
 
 * filter the sink gate
-* 3.0 pF holds the second stage's noise on sg near sqrt(kT/C)
+* 3.0 pF bounds the second stage's noise on sg, which the sink turns into input current
 xcf sg vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * sink the average input current
