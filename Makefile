@@ -5,7 +5,7 @@ CONFIGS := $(CONFIG) signoff/core.toml signoff/crossings.toml
 PYTHON ?= python3
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom crossings junction tables layout layout-plot clean
+.PHONY: all typical plots test pytest signoff pending headroom headroom-crossings crossings junction tables layout layout-plot clean
 
 all: typical plots
 
@@ -36,9 +36,12 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# List saturation headroom at both slow corners
+# List saturation headroom at both slow corners, or at the crossings
 headroom:
 	$(PYTHON) scripts/headroom.py ss_cold ss_hot
+
+headroom-crossings:
+	$(PYTHON) scripts/headroom.py ss_cold_low ss_hot_low ff_hot_low ff_hot_high ff_cold_high tt_low tt_high
 
 # Run the block and whole-circuit benches at the crossings, and tabulate them in doc/crossings.rst
 crossings: layout

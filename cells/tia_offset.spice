@@ -29,9 +29,11 @@ xm5 o1 vbpc f1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xm6 d2 vbpc f2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror to o1
-* gm/ID 7 adds about 0.26 mV sigma at the input and keeps d2 low enough for xm6 at ss_hot
-xm7 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm8 o1 d2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L of 1/11 keeps d2 low enough for xm6 at ff 85 C, where the mirror's Vgs is highest (87 mV left).
+* The 22 um2 gate adds about 0.22 mV sigma at the input. The least return difference moves by 0.01 for
+* mirror areas from 16 to 40 um2.
+xm7 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=16 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xm8 o1 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=16 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * bias the fold sources
 * a copy of the tail current, cascoded so that the fold current moves little with vdd

@@ -1,4 +1,4 @@
-"""Corner headers for the project's own ngspice runs, read from the locked limits."""
+"""Corner headers for the project's own ngspice runs, read from the locked limits and the crossings."""
 
 import os
 import tomllib
@@ -6,12 +6,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "liftia.limits.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 
 
 def corners():
-    """The corners of the specification, by name."""
-    table = tomllib.loads(LIMITS.read_text())
-    return {entry["name"]: entry for entry in table["corner"]}
+    """The corners of the specification and the crossings, by name."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        found.update({entry["name"]: entry for entry in tomllib.loads(path.read_text())["corner"]})
+    return found
 
 
 def header(corner):

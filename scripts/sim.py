@@ -9,7 +9,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
 def run(config, bench, corner, root=ROOT):
-    """Run one bench at one corner; return {where: {figure: [values]}} from each run's log, and missed rows."""
+    """Run one bench at one corner; return {where: {figure: [values]}} from each run's logs, and missed rows."""
     done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=root,
                           capture_output=True, text=True)
     folder = Path(root, "build", "signoff", f"{Path(config).stem}.sim.{bench}", "spec", bench)
@@ -18,7 +18,10 @@ def run(config, bench, corner, root=ROOT):
         if log.parent.name != corner and not log.parent.name.startswith(corner + "_"):
             continue
         figures = {}
-        for name, value in FIGURE.findall(log.read_text()):
+        text = log.read_text()
+        if (log.parent / "post.log").exists():
+            text += (log.parent / "post.log").read_text()
+        for name, value in FIGURE.findall(text):
             figures.setdefault(name, []).append(float(value))
         found[log.parent.name] = figures
     # A missed row exits non-zero with its figures; anything else that fails is an error
