@@ -103,3 +103,42 @@ Booster dummies open in lvs
 ---------------------------
 The MB dummies reused the unit cell, whose stripe metal covers only half the stripe, so their tie to the
 tap missed the drain metal. Dummies now have cells of their own with full stripes.
+
+PMOS input pair for the offset OTA
+----------------------------------
+Referring the OTA's first-stage output to vss first called for a PMOS input pair with an NMOS mirror. A
+pfet_01v8_lvt pair needs 0.75 V of Vsg at ss_cold even at 12 nA/um, which leaves about 0.1 V on its tail
+with the inputs at 0.80 V. The first stage is a folded cascode with the nfet_01v8_lvt pair instead.
+
+Nulling resistor too large
+--------------------------
+With 8 to 12 kohm in series with the Miller capacitor the loop gain flattened at a few MHz on a floor of
+about fc/fz, and the least return difference was 0.79 to 0.88. That floor was the cause of the 6.3 MHz
+peaking. The zero now sits 13 to 18 times above the highest crossover.
+
+Nulling resistor at 1/gm2
+-------------------------
+With the resistor near 1/gm2 the first stage's own lag (the mirror pole near 2.6 MHz and the fold node near
+7 MHz) was left uncorrected, giving -150 deg at 2 MHz and a least return difference of 0.85. The second
+stage was raised to 1.2 to 1.6 mS, the resistor set to about 2/gm2 (1.55 kohm), and the input resistors
+cut to 5.7 kohm.
+
+OTA offset from a fast mirror
+-----------------------------
+A w=0.5 l=2 mirror, chosen for its pole, gave 3.05 mV sigma at the output (9.5 mV at 3 sigma). The mirror
+went back to a long device, and a narrow long pair (w=16 l=20, tried to cut the fold-node capacitance)
+went back to w=40 l=8, because its lower gm1 referred the load's mismatch up to 0.91 mV sigma.
+
+Fold sources short at ss_hot
+----------------------------
+Fold sources at W/L 0.1 had 0.61 V of Vdsat, 35 mV of margin at ss_hot, and d2 at 0.96 V left the cascode
+on that side 22 mV into triode. The fold sources became w=4 l=20, the cascode-bias diode w=16 l=16, and the
+fold-bias cascode w=2, which had held its lower device only 49 mV above saturation at ff_cold.
+
+OTA mirror cascode short at the fast hot crossings
+--------------------------------------------------
+``make headroom-crossings`` found the cascode above the mirror diode (xm6) 27 to 28 mV above saturation
+at ff 1.71 V 85 C with either passive corner, although every main corner left it at least 179 mV. The
+diode's Vgs is highest there, because the mobility falls with temperature. The mirror went from W/L 1/16
+to 1/11 (w=1.4 l=16), which leaves 87 mV. A wider mirror (w=2 l=16) left more, but it lowered the least
+return difference at ff_cold to 0.927.
