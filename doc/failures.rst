@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure below was met while the first cut was brought up at tt and checked at the slow corners. Each
-note gives the cause and the fix.
+Each failure below was met while the front end was brought up at tt, checked at the corners and the
+crossings, and drawn. Each note gives the cause and the fix.
 
 Booster starved at ss_cold
 --------------------------

@@ -16,10 +16,10 @@ Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reac
 |---|---|---|
 | tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
-| tia_core | cells/tia_core.spice | main and replica tia_rgc, the replica's 30 uA pre-offset sink, tia_postamp |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc, the replica's pre-offset sink (about 34 uA), tia_postamp; drawn |
 | tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
-| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator, sink-gate filter, degenerated loop sink |
-| tia_bias | cells/tia_bias.spice | mirrors from the bench current, degenerated reference (vbd), noise filters |
+| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink |
+| tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters |
 | la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load |
 | liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia) |
 
@@ -32,30 +32,32 @@ Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reac
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/liftia.toml` at commit 7bdb40e, on the schematic (no layout is drawn yet), at the four corners of the specification (tt; ss 1.71 V 85 C and -40 C with high passives; ff 1.89 V -40 C with low passives), at both average photocurrents of each row. The worst value is given with the corner that set it.
+The extracted column comes from the CI run of `.ci/run` at commit 915d60b, on a clean clone: `signoff run signoff/liftia.toml`, with tia_core drawn and extracted (capacitance only) and the other blocks as schematics, at the four corners of the specification (tt; ss 1.71 V 85 C and -40 C with high passives; ff 1.89 V -40 C with low passives), at both average photocurrents of each row. The schematic column is the first cut's run at commit 7bdb40e. The worst value is given with the corner that set it. signoff's own tables say "met on the schematic" for every row of a configuration of kind models, but the run's netlists folder holds the extraction of tia_core and the schematics of the other blocks.
 
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Extracted core, 915d60b | Where | Schematic, 7bdb40e |
 |---|---|---|---|---|
-| transimpedance at 100 MHz | at least 60 dBohm | 68.6 dBohm | ff_cold | schematic |
-| -3 dB bandwidth | at least 500 MHz | 1025 MHz | ss_hot | schematic |
-| -3 dB bandwidth at tt (stretch) | at least 700 MHz | 1236 MHz | tt | schematic |
-| offset-loop corner at 200 uA | at most 1 MHz | 0.38 MHz | ff_cold | schematic |
-| peaking | at most 1.5 dB | 1.29 dB | ss_cold | schematic |
-| booster loop phase margin | at least 60 deg | 105.6 deg | tt | schematic |
-| offset loop phase margin | at least 60 deg | 88.9 deg | ff_cold | schematic |
-| noise to 1 GHz over Zt | at most 600 nA | 338 nA | ss_hot | schematic |
-| deterministic jitter | at most 150 ps | 24.1 ps | ss_cold, 20 uA pp | schematic |
-| bit errors, tt and every corner | 0 | 0 | all | schematic |
-| output offset, 3 sigma of 30 samples | within 4 mV | 2.1 mV | ff_cold | schematic |
-| output after power-up | within 4 mV | 0.66 mV | ff_cold | schematic |
-| supply power at tt | at most 10 mW | 3.36 mW | tt | schematic |
-| model bandwidth error | at most 10 % | not built | | model |
-| sensitivity (stretch) | at most 12 uA | not built | | model |
+| transimpedance at 100 MHz | at least 60 dBohm | 69.3 dBohm | ff_cold | 68.6 dBohm |
+| -3 dB bandwidth | at least 500 MHz | 943 MHz | ss_hot | 1025 MHz |
+| -3 dB bandwidth at tt (stretch) | at least 700 MHz | 1114 MHz | tt | 1236 MHz |
+| offset-loop corner at 200 uA | at most 1 MHz | 0.38 MHz | ff_cold | 0.38 MHz |
+| peaking | at most 1.5 dB | 0.90 dB | ff_cold | 1.29 dB |
+| booster loop phase margin | at least 60 deg | 107.8 deg | ff_cold | 105.6 deg |
+| offset loop phase margin | at least 60 deg | 84.2 deg | ff_cold | 88.9 deg |
+| noise to 1 GHz over Zt | at most 600 nA | 324 nA | ss_hot | 338 nA |
+| deterministic jitter | at most 150 ps | 19.0 ps | ss_cold, 200 uA, 20 uA pp | 24.1 ps |
+| bit errors, tt and every corner | 0 | 0 | all | 0 |
+| output offset, 3 sigma of 30 samples | within 4 mV | 1.73 mV | ss_cold | 2.1 mV |
+| output after power-up | within 4 mV | 0.017 mV | tt | 0.66 mV |
+| supply power at tt | at most 10 mW | 3.56 mW | tt | 3.36 mW |
+| model bandwidth error | at most 10 % | not built | | not built |
+| sensitivity (stretch) | at most 12 uA | not built | | not built |
 
-The project's own rows in the same run: the output step after power-up is within 0.7 % of the step from the live operating point, its common mode and supply current match that point, and the main bias sink carries 21.2 to 22.1 times the bench current. What is not built or not met yet is listed in signoff/pending, which CI prints.
+The project's own rows in the same run: the output step after power-up is 0.996 to 1.003 times the step from the live operating point, and its common mode and supply current match that point; the main bias sink carries 22.1 to 22.3 times the bench current; the offset loop's least return difference from 100 kHz to 100 MHz is 0.931 (ff_cold, bound 0.9); and the largest gain from vdd to the differential output in that band is -7.0 dB (ss_cold, bound 0 dB). The specification sets no limit on the last two. In the same CI run, signoff/crossings.toml holds the specification's whole-circuit rows and the two rows above at seven more pairings of transistors, supply, temperature and passives, and every one is met (doc/crossings.rst). The planted faults are caught: the Miller capacitor left out fails offset_loop_margin at every corner, the self-fed bias cascode fails startup_gain at ss_cold and ff_cold, and the dummy gate tied to cgatem fails lvs. What is not built or not met yet is listed in signoff/pending, which CI prints.
 
 ![Transimpedance at tt](doc/img/ac_tt.png)
 ![Eye at tt](doc/img/eye_tt.png)
+
+The two plots come from `make plots` at commit 915d60b.
 
 ## Layout
 
@@ -76,16 +78,7 @@ The heads have no temperature coefficient in the kit's model, so a pair matches 
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-The figures below come from one run of `signoff run signoff/core.toml` at commit adcf6c4 (drc, lvs, pex, the bandwidth row at the four corners and the dummy-gate fault) and from `signoff sim signoff/liftia.toml ac --corner tt` with and without `--schematic` at the same commit, at iavg = 200 uA. On the extracted core, ac was also run alone at the other three corners, stb_boost and noise at ff_cold and rgc at tt, and every row they print was met. The whole of signoff/liftia.toml has not been run on the extracted core.
-
-| Figure | Extracted core | Schematic |
-|---|---|---|
-| drawn area | 2893.4 um2 (58.4 x 49.5 um) | |
-| wiring capacitance (pex, all nets) | 167 fF | |
-| -3 dB bandwidth at tt | 1115.5 MHz | 1285.6 MHz |
-| transimpedance at 100 MHz, tt | 70.09 dBohm | 69.57 dBohm |
-| peaking at tt | 0.81 dB | 0.745 dB |
-| -3 dB bandwidth, worst of four corners | 943.3 MHz (ss_hot) | |
+In the CI run at commit 915d60b, `signoff run signoff/core.toml` passed drc (Magic and the kit's KLayout deck), lvs (29 devices and 13 ports), pex, the locked bandwidth row (942.7 MHz at ss_hot, at least 500 MHz) and the dummy-gate fault. The drawn area is 2893.4 um2 (58.4 x 49.5 um), and the extraction adds 167 fF of wiring capacitance. Against the schematic the extraction costs about 13 % of bandwidth at tt (1115 against 1286 MHz in single `signoff sim` runs of the ac bench at adcf6c4, with and without `--schematic`), mostly on rgcm and rep.
 
 ![tia_core layout](doc/img/layout_tia_core.png)
 
@@ -96,10 +89,12 @@ You need the `signoff` command, the project's sign-off tool, installed on this m
 | Command | What it does |
 |---|---|
 | `make` | runs the whole circuit at tt (frequency response and PRBS7 eye) and draws both into build/plots |
-| `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml and signoff/core.toml, then the pending list |
+| `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml, signoff/core.toml and signoff/crossings.toml, then the pending list |
 | `make layout` | draws tia_core into build/gds/tia_core.gds (needs Magic and gdstk) |
 | `make layout-plot` | draws the layout and its picture doc/img/layout_tia_core.png |
-| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot |
+| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot (`make headroom-crossings` at the crossings) |
+| `make crossings` | runs the block and whole-circuit benches at the crossings and writes their table into doc/crossings.rst |
+| `make junction` | compares the followers' estimated p-well junction with the kit's diode in the ac bench at every corner and crossing |
 | `make tables` | builds the gm/ID and fT tables in build/tables and their plots in doc/img |
 
 CI installs the Python packages of requirements.txt (numpy, scipy, matplotlib, spicelib, control, gdstk, pytest) into build/venv. Run `make layout` with that environment on your PATH. Raw files are read with spicelib's RawRead, a maintained reader of ngspice raw files.
@@ -113,4 +108,4 @@ CI installs the Python packages of requirements.txt (numpy, scipy, matplotlib, s
 | scripts/ | gm/ID tables, headroom listing, PRBS7 generator, plots, the tia_core layout and its picture |
 | signoff/ | the configurations (whole front end, crossings, drawn core), the locked limits and the pending list |
 | tests/ | pytest tests of eye.py, and the planted faults |
-| doc/ | the design review table, the design failures, the plots |
+| doc/ | the design review table, the design failures, the crossings, the plots |
