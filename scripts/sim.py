@@ -8,26 +8,39 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
-def run(config, bench, corner, root=ROOT):
-    """Run one bench at one corner; return {where: {figure: [values]}} from each run's logs, and missed rows."""
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=root,
-                          capture_output=True, text=True)
-    folder = Path(root, "build", "signoff", f"{Path(config).stem}.sim.{bench}", "spec", bench)
+class SimError(RuntimeError):
+    """A bench that ran badly or printed no figures."""
+
+
+def read(folder, corner):
+    """{where: {figure: [values]}} from the run and post logs of one corner's runs in folder."""
     found = {}
-    for log in sorted(folder.glob("*/run.log")):
+    for log in sorted(Path(folder).glob("*/run.log")):
         if log.parent.name != corner and not log.parent.name.startswith(corner + "_"):
             continue
-        figures = {}
         text = log.read_text()
         if (log.parent / "post.log").exists():
             text += (log.parent / "post.log").read_text()
+        figures = {}
         for name, value in FIGURE.findall(text):
             figures.setdefault(name, []).append(float(value))
+        if not figures:
+            raise SimError(f"sim: {log} holds no figure")
         found[log.parent.name] = figures
-    # A missed row exits non-zero with its figures; anything else that fails is an error
+    if not found:
+        raise SimError(f"sim: no run of {corner} in {folder}")
+    return found
+
+
+def run(config, bench, corner, root=ROOT):
+    """Run one bench at one corner; return its figures by where, and the rows it missed."""
+    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=root,
+                          capture_output=True, text=True)
     text = done.stdout + done.stderr
+
+    # A missed row exits non-zero with its figures; anything else that fails is an error
     missed = re.findall(r"^row \S+, missed .*$", text, re.M)
-    if (done.returncode and not missed) or not found or not all(found.values()):
+    if done.returncode and not missed:
         tail = "\n".join(text.splitlines()[-15:])
-        raise RuntimeError(f"sim: {bench} at {corner} in {root} gave no figures (exit {done.returncode})\n{tail}")
-    return found, missed
+        raise SimError(f"sim: {bench} at {corner} in {root} failed (exit {done.returncode})\n{tail}")
+    return read(Path(root, "build", "signoff", f"{Path(config).stem}.sim.{bench}", "spec", bench), corner), missed
