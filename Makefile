@@ -3,6 +3,9 @@
 CONFIG := signoff/liftia.toml
 CONFIGS := $(CONFIG) signoff/core.toml signoff/crossings.toml
 PYTHON ?= python3
+
+# Scripts import the model package from the project's root
+export PYTHONPATH := $(CURDIR)
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all typical plots test pytest signoff pending headroom headroom-crossings crossings junction tables layout layout-plot clean

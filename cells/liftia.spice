@@ -1,9 +1,7 @@
 * Liftia front end top
 
-.include tia_bias.spice
-.include tia_core.spice
-.include tia_buffer.spice
-.include tia_offset.spice
+* The blocks come from the simulator's cell netlist, so this file includes none of them. A block included
+* here ahead of that netlist would hide an extracted copy, because ngspice keeps the first .subckt of a name.
 
 .subckt liftia_open pd outp outn boostm cgatem boostr cgater ctl sg ibias vdd vss
 

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-import sim
+from model import sim
 
 ROOT = sim.ROOT
 CONFIG = "signoff/crossings.toml"

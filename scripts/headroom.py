@@ -12,6 +12,7 @@ import corners as corner_table
 ROOT = corner_table.ROOT
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 LIMIT_V = 0.05
+BLOCKS = ("tia_bias", "tia_core", "tia_buffer", "tia_offset", "la_input")
 
 
 def read_cells(folder):
@@ -50,7 +51,7 @@ def devices(cells, top_instances):
 def deck(corner, paths, iavg, cells):
     """An operating-point deck that prints each device's bias."""
     lines = [f"* headroom at {corner['name']}", corner_table.header(corner), f".param iavg={iavg}",
-             f".include {cells}/liftia.spice", f".include {cells}/la_input.spice",
+             *[f".include {cells}/{block}.spice" for block in BLOCKS], f".include {cells}/liftia.spice",
              f".include {ROOT}/benches/fixture.inc", "vdd vdd 0 {vdd}", "vddload vddload 0 {vdd}",
              "xdut pd outp outn ibias vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
     for path in paths:

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import sim
+from model import sim
 
 ROOT = sim.ROOT
 CONFIGS = {"signoff/liftia.toml": ["tt", "ss_hot", "ss_cold", "ff_cold"],

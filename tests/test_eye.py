@@ -10,10 +10,9 @@ import numpy as np
 import pytest
 from spicelib import RawWrite, Trace
 
-from prbs7 import BIT_TIME, PERIOD_BITS, SENT_BITS, T_START, prbs7, source_lines
+from model.prbs import BIT_TIME, PERIOD_BITS, SENT_BITS, T_START, prbs7, source_lines
 
 ROOT = Path(__file__).resolve().parent.parent
-EYE = ROOT / "benches" / "eye.py"
 
 AMPLITUDE = 0.1
 DELAY = 1.37e-9
@@ -61,7 +60,7 @@ def write_raw(path, time, vdiff, names=("v(outp)", "v(outn)")):
 
 
 def run_eye(path):
-    result = subprocess.run([sys.executable, str(EYE), str(path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "model.eye", str(path)], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     print(result.stdout, result.stderr)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-import sim
+from model import sim
 
 CASES = Path(__file__).parent / "cases"
 

@@ -8,8 +8,7 @@ from pathlib import Path
 import numpy as np
 from spicelib import RawRead
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from prbs7 import BIT_TIME, LEAD_IN_BITS, SENT_BITS, T_START, prbs7  # noqa: E402
+from model.prbs import BIT_TIME, LEAD_IN_BITS, SENT_BITS, T_START, prbs7
 
 MAX_LATENCY_BITS = 3
 TRACES = ("v(outp)", "v(outn)")
@@ -142,7 +141,7 @@ def main():
     try:
         figures = measure(*read_vdiff(raw_path()))
     except EyeError as error:
-        print(f"eye.py: error: {error}", file=sys.stderr)
+        print(f"eye: error: {error}", file=sys.stderr)
         return 1
 
     # Print figures only once every step has passed

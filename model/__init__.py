@@ -1,0 +1,1 @@
+"""Liftia small-signal and noise model, and the measurement code of its benches."""

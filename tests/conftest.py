@@ -1,6 +1,0 @@
-# Test path set-up
-
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
