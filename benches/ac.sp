@@ -11,6 +11,15 @@ xdut pd outp outn ibias vdd 0 liftia
 iphoto 0 phj dc {iavg} ac 1
 
 .control
+* DC levels for bring-up
+op
+let pd_v = v(pd)
+let outp_v = v(outp)
+let outn_v = v(outn)
+let ibias_v = v(ibias)
+let supply_ma = -1e3 * i(vdd)
+print pd_v outp_v outn_v ibias_v supply_ma
+
 ac dec 40 1k 20g
 write ac.raw v(outp) v(outn)
 
