@@ -142,3 +142,26 @@ at ff 1.71 V 85 C with either passive corner, although every main corner left it
 diode's Vgs is highest there, because the mobility falls with temperature. The mirror went from W/L 1/16
 to 1/11 (w=1.4 l=16), which leaves 87 mV. A wider mirror (w=2 l=16) left more, but it lowered the least
 return difference at ff_cold to 0.927.
+
+Model deck took a second copy of a cell
+---------------------------------------
+The model's whole-circuit deck first included cells/la_input.spice after signoff's cell netlist, which
+already holds la_input. ngspice kept the first copy and said only "redefinition of .subckt la_input,
+ignored" on stderr. The model bench stops on any such line, so the run failed at tt. The deck now includes
+nothing after the cell netlist but the top level (cells/liftia.spice, which includes no block) and the
+fixture.
+
+Integrator fit across the OTA's zero
+------------------------------------
+Fitted from 1 Hz to 10 MHz as a pole at about 1 Hz and one parasitic pole, the offset OTA missed its own
+response by 6.5 dB, because the nulling zero, the input RC and the second stage's pole all sit between 4 and
+70 MHz. The loop crosses over below 0.5 MHz at every corner, so the fit now stops at 2 MHz, where it is within
+0.5 dB at tt.
+
+Follower droop in the buffer fit
+--------------------------------
+The offset OTA's 5.7 kohm input resistors load the followers once the pair's gate capacitance shorts them
+(above about 20 MHz), so the followers' gain falls from 0.93 at 1 MHz to 0.91 at 100 MHz. A gain-and-pole fit
+from 1 MHz split the difference and put the model's transimpedance 1.2 % high at 100 MHz. The fit now starts
+at 30 MHz, where the bandwidth is decided. The loop gain is then about 3 % low, so the model's low corner
+reads about 3 % high.

@@ -77,3 +77,28 @@ def worst(values, sense):
             raise MeasureError(f"{key} has no finite value ({value})")
     pick = min if sense == "min" else max
     return pick(values, key=values.get)
+
+
+def low_corner(frequency, magnitude, reference=100e6):
+    """Frequency of the first rise through 3 dB below the level at the reference frequency."""
+    frequency, (magnitude,) = _checked(frequency, np.abs(magnitude))
+    level = level_at(frequency, magnitude, reference) / np.sqrt(2)
+
+    # Take the first upward crossing, as ngspice's meas rise=1 does
+    above = magnitude >= level
+    rises = np.flatnonzero(~above[:-1] & above[1:])
+    rises = rises[frequency[rises] < reference]
+    if len(rises) == 0:
+        raise MeasureError(f"the response never rises through 3 dB below its {reference:g} Hz level")
+    index = rises[0]
+
+    # Interpolate the crossing on log axes
+    low, high = np.log(magnitude[index]), np.log(magnitude[index + 1])
+    share = (np.log(level) - low) / (high - low)
+    return float(np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index])))
+
+
+def peaking(frequency, magnitude, reference=100e6):
+    """Largest magnitude over the level at the reference frequency, in dB."""
+    frequency, (magnitude,) = _checked(frequency, np.abs(magnitude))
+    return float(20 * np.log10(np.max(magnitude) / level_at(frequency, magnitude, reference)))
