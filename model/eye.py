@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
+from model import raw
 from model.prbs import BIT_TIME, LEAD_IN_BITS, SENT_BITS, T_START, prbs7
 
 MAX_LATENCY_BITS = 3
@@ -28,45 +28,12 @@ def raw_path():
 
 
 def read_vdiff(path):
-    # Check the file before the reader sees it
-    if not path.is_file():
-        raise EyeError(f"raw file {path} not found")
-    if path.stat().st_size == 0:
-        raise EyeError(f"raw file {path} is empty")
-
-    # Read the header, then the two outputs
     try:
-        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
-        names = {name.lower(): name for name in raw.get_trace_names()}
-    except Exception as error:
-        raise EyeError(f"raw file {path} can't be read: {error}") from error
-    if not names:
-        raise EyeError(f"raw file {path} holds no complete plot (its header is cut short or missing)")
-    missing = [name for name in TRACES if name not in names]
-    if missing:
-        raise EyeError(f"raw file {path} lacks {', '.join(missing)} (it holds {', '.join(names)})")
-    try:
-        raw = RawRead(path, traces_to_read=[names[name] for name in TRACES], dialect="ngspice", verbose=False)
-        plot = raw.get_raw_property("Plotname")
-        points = int(raw.get_raw_property("No. Points"))
-        time = np.array(raw.get_axis(), dtype=float)
-        outp = np.array(raw.get_wave(names["v(outp)"]), dtype=float)
-        outn = np.array(raw.get_wave(names["v(outn)"]), dtype=float)
-    except Exception as error:
-        raise EyeError(f"raw file {path} can't be read: {error}") from error
-
-    # Check the record itself
-    if plot.lower() != "transient analysis":
-        raise EyeError(f"raw file {path} holds a plot of {plot}, not a transient")
-    if points < 2 or not len(time) == len(outp) == len(outn) == points:
-        raise EyeError(f"raw file {path} holds {len(time)} points where its header says {points}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(outp)) and np.all(np.isfinite(outn))):
-        raise EyeError(f"raw file {path} holds values that are not finite")
-    if np.any(np.diff(time) < 0) or time[0] < 0:
-        raise EyeError(f"raw file {path} has a time axis that is not rising")
-
-    print(f"eye: read {path}, {points} points from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns")
-    return time, outp - outn
+        time, traces = raw.read(path, TRACES, plot="Transient Analysis")
+    except raw.RawError as error:
+        raise EyeError(str(error)) from error
+    print(f"eye: read {path}, {len(time)} points from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns")
+    return time, traces["v(outp)"] - traces["v(outn)"]
 
 
 def zero_crossings(time, vdiff):

@@ -21,7 +21,7 @@ def read(path, names, plot=None):
         raise RawError(f"raw file {path} is empty")
     head = path.read_bytes()[:4096]
     if not (head.startswith(b"Title:") or head.startswith(b"Title :")):
-        raise RawError(f"raw file {path} does not begin with a Title line, so it is not an ngspice raw file")
+        raise RawError(f"raw file {path} can't be read: it does not begin with a Title line")
 
     # Read the header, then the traces
     try:
@@ -53,6 +53,6 @@ def read(path, names, plot=None):
         if not np.all(np.isfinite(trace)):
             raise RawError(f"raw file {path} holds values of {name} that are not finite")
     axis = np.abs(axis) if np.iscomplexobj(axis) else axis
-    if np.any(np.diff(np.real(axis)) <= 0):
-        raise RawError(f"raw file {path} has an axis that does not rise")
+    if np.any(np.diff(np.real(axis)) < 0) or np.real(axis)[0] < 0:
+        raise RawError(f"raw file {path} has an axis that is not rising from zero or above")
     return np.real(axis).astype(float), traces
