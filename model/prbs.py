@@ -19,6 +19,9 @@ MEAN = "{iavg}"
 
 COMMAND = "python3 -m model.prbs > benches/prbs7_source.inc"
 
+# Second tap of each polynomial x^n + x^tap + 1
+TAPS = {7: 6, 15: 14}
+
 
 def prbs7(count, seed=0b1111111):
     """Bits of PRBS7 (x^7 + x^6 + 1) from a 7-bit Fibonacci register."""
@@ -31,6 +34,26 @@ def prbs7(count, seed=0b1111111):
     for _ in range(count):
         feedback = ((state >> 6) ^ (state >> 5)) & 1
         state = ((state << 1) | feedback) & 0x7F
+        bits.append(feedback)
+    return bits
+
+
+def prbs(order, count, seed=None):
+    """Bits of PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1) from a Fibonacci register."""
+    if order not in TAPS:
+        raise ValueError(f"no PRBS of order {order}, only {' and '.join(str(known) for known in TAPS)}")
+    mask = (1 << order) - 1
+    if seed is None:
+        seed = mask
+    if not 0 < seed <= mask:
+        raise ValueError(f"PRBS{order} seed must be 1 to {mask}, not {seed}")
+
+    tap = TAPS[order]
+    state = seed
+    bits = []
+    for _ in range(count):
+        feedback = ((state >> (order - 1)) ^ (state >> (tap - 1))) & 1
+        state = ((state << 1) | feedback) & mask
         bits.append(feedback)
     return bits
 
