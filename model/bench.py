@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import fit, measure, raw, spice
+from model import fit, link, measure, raw, spice
 from model.chain import Chain
 
 CURRENTS = (5e-6, 200e-6)
@@ -123,7 +123,14 @@ def parameters(chain):
     return figures
 
 
-def curves(chain, transistors, link_result):
+def sensitivity(chain):
+    """Long PRBS eyes on the model, with the offset entered at the specification's limit."""
+    # The bench runs one sample with no mismatch, so it can't measure the residual offset
+    results = link.link(chain.transfer, chain.forward, chain.input_noise, SPEC_OFFSET_V, False, SEED)
+    return results, link.report(results)
+
+
+def curves(chain, transistors, results):
     frequency, circuit, noise_frequency, circuit_noise = transistors
     circuit_zt = np.abs(circuit)
     return {
@@ -133,7 +140,11 @@ def curves(chain, transistors, link_result):
         "noise_frequency_hz": noise_frequency.tolist(),
         "noise_in_model_a2hz": chain.input_noise(noise_frequency).tolist(),
         "noise_in_circuit_a2hz": (circuit_noise / np.interp(noise_frequency, frequency, circuit_zt) ** 2).tolist(),
-        **link_result,
+        "oma_curve": {"oma_ua": (results["oma_curve"]["oma"] * 1e6).tolist(),
+                      "ber": results["oma_curve"]["ber"].tolist()},
+        "bathtub": {"phase_ps": (results["bathtub"]["phase_s"] * 1e12).tolist(),
+                    "ber": results["bathtub"]["ber"].tolist()},
+        "offset_measured": results["offset_measured"],
     }
 
 
@@ -150,10 +161,13 @@ def main():
             figures = {**parameters(chain), **compare(chain, transistors)}
             for name, value in figures.items():
                 print(f"model: {iavg * 1e6:g} uA, {name} {value:.5g}")
+            results, link_figures = sensitivity(chain)
+            figures.update({name: float(value) for name, value in link_figures.items()})
             printed.append(figures)
             if iavg == max(CURRENTS):
-                saved.update(curves(chain, transistors, {}))
-    except (BenchError, spice.SpiceError, raw.RawError, fit.FitError, measure.MeasureError) as error:
+                saved.update(curves(chain, transistors, results))
+    except (BenchError, spice.SpiceError, raw.RawError, fit.FitError, measure.MeasureError,
+            link.LinkError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
 

@@ -73,21 +73,20 @@ def density(frequency, white, flicker):
     return spectrum
 
 
-def noise(white, flicker, gain, count, samples_per_bit, seed):
+def noise(spectrum, gain, count, samples_per_bit, seed):
     """Seeded output noise record, white Gaussian samples shaped by sqrt(S(f)) and the transfer."""
-    frequency = bins(count, samples_per_bit)
     sample_rate = samples_per_bit / BIT_TIME
 
     # Scale each bin so that the record's variance is the integral of S(f) |H(f)|^2
     generator = np.random.default_rng(seed)
     shaped = np.fft.rfft(generator.standard_normal(count))
-    shaped *= np.sqrt(density(frequency, white, flicker) * sample_rate / 2) * gain
+    shaped *= np.sqrt(spectrum * sample_rate / 2) * gain
     return np.fft.irfft(shaped, count)
 
 
-def output_variance(white, flicker, frequency, gain):
+def output_variance(spectrum, frequency, gain):
     """Integral of the output noise density from the record's lowest bin to half the sample rate."""
-    return integrate(frequency[1:], density(frequency[1:], white, flicker) * np.abs(gain[1:])**2)
+    return integrate(frequency[1:], spectrum[1:] * np.abs(gain[1:])**2)
 
 
 def open_eye(bits, wave, samples_per_bit=SAMPLES_PER_BIT, max_latency_bits=MAX_LATENCY_BITS):
@@ -149,9 +148,20 @@ def longest_run(bits, value=1):
     return (int(begins[longest]) + start) % len(bits), int(ends[longest] - begins[longest])
 
 
-def check_density(name, value):
-    if not np.isfinite(value) or value < 0:
-        raise LinkError(f"the {name} noise density must be finite and not negative, not {value}")
+def input_spectrum(input_noise, frequency):
+    """The input noise density at every bin above DC, checked, with nothing at DC."""
+    spectrum = np.zeros_like(frequency)
+    try:
+        spectrum[1:] = input_noise(frequency[1:])
+    except Exception as error:
+        raise LinkError(f"the input noise density can't be evaluated: {error}") from error
+    bad = ~np.isfinite(spectrum) | (spectrum < 0)
+    if np.any(bad):
+        raise LinkError(f"the input noise density must be finite and not negative, not "
+                        f"{spectrum[bad][0]} at {frequency[bad][0]:g} Hz")
+    if not np.any(spectrum > 0):
+        raise LinkError("the input noise is zero, so the sensitivity at a BER target is not defined")
+    return spectrum
 
 
 def pattern_link(order, gains, noise_record, zt, offset, target, samples_per_bit, max_latency_bits):
@@ -206,14 +216,13 @@ def pattern_link(order, gains, noise_record, zt, offset, target, samples_per_bit
     }
 
 
-def link(transfer, forward, white, flicker, offset_v, offset_measured, seed, *,
+def link(transfer, forward, input_noise, offset_v, offset_measured, seed, *,
          target=BER_TARGET, samples_per_bit=SAMPLES_PER_BIT, noise_bits=NOISE_BITS,
          midband=MIDBAND, max_latency_bits=MAX_LATENCY_BITS):
-    """Sensitivity at the BER target over PRBS7 and PRBS15, its error budget, and the datasheet curves."""
-    check_density("white", white)
-    check_density("flicker", flicker)
-    if white + flicker == 0:
-        raise LinkError("the input noise is zero, so the sensitivity at a BER target is not defined")
+    """Sensitivity at the BER target over PRBS7 and PRBS15, its error budget, and the datasheet curves.
+
+    input_noise(f) is the one-sided current density at the input, in A^2/Hz, that the seeded record draws.
+    """
     if not np.isfinite(offset_v):
         raise LinkError(f"the residual offset must be finite, not {offset_v}")
     if not isinstance(seed, Integral) or isinstance(seed, bool):
@@ -244,8 +253,9 @@ def link(transfer, forward, white, flicker, offset_v, offset_measured, seed, *,
     # Draw one noise record for both patterns
     count = noise_bits * samples_per_bit
     frequency, full_gain, _ = gains(count)
-    noise_record = noise(white, flicker, full_gain, count, samples_per_bit, seed)
-    sigma_analytic = float(np.sqrt(output_variance(white, flicker, frequency, full_gain)))
+    spectrum = input_spectrum(input_noise, frequency)
+    noise_record = noise(spectrum, full_gain, count, samples_per_bit, seed)
+    sigma_analytic = float(np.sqrt(output_variance(spectrum, frequency, full_gain)))
 
     # Run every pattern and keep the worse
     patterns = {order: pattern_link(order, gains, noise_record, zt, offset, target, samples_per_bit,

@@ -7,8 +7,8 @@ import control
 import numpy as np
 import pytest
 
-from model.link import (BER_TARGET, LinkError, Q, Q_inverse, ber, bins, link, longest_run, noise, open_eye,
-                        output_variance, photocurrent, report, response, sample)
+from model.link import (BER_TARGET, LinkError, Q, Q_inverse, ber, bins, density, link, longest_run, noise,
+                        open_eye, output_variance, photocurrent, report, response, sample)
 from model.prbs import BIT_TIME, EDGE_TIME, prbs, prbs7
 
 ZT = 1000.0
@@ -22,6 +22,11 @@ Q_AT_TARGET = 7.0345
 
 def flat(gain=ZT):
     return lambda frequency: np.full(np.shape(frequency), gain, dtype=complex)
+
+
+def white_noise(white, flicker=0.0):
+    """Input density white + flicker / f, as the link takes it."""
+    return lambda frequency: density(frequency, white, flicker)
 
 
 def example_chain():
@@ -58,7 +63,7 @@ def test_flat_channel_white_noise():
     white = 1e-23
     sigma = ZT * math.sqrt(white * SAMPLE_RATE / 2)
     expected = 2 * Q_AT_TARGET * sigma / ZT
-    results = link(flat(), flat(), white, 0.0, 0.0, False, SEED)
+    results = link(flat(), flat(), white_noise(white), 0.0, False, SEED)
     print(f"flat channel: OMA {results['oma'] * 1e6:.4f} uA against 2 Q sigma / Zt = {expected * 1e6:.4f} uA")
     assert Q_inverse(BER_TARGET) == pytest.approx(Q_AT_TARGET, abs=1e-3)
     assert results["sigma_analytic"] == pytest.approx(sigma, rel=1e-3)
@@ -76,33 +81,36 @@ def test_noise_variance_and_seed():
 
     # Check white noise on a flat channel against white times half the sample rate
     white = 2e-23
-    record = noise(white, 0.0, np.full(len(frequency), ZT, dtype=complex), count, SAMPLES_PER_BIT, SEED)
+    record = noise(density(frequency, white, 0.0), np.full(len(frequency), ZT, dtype=complex), count, SAMPLES_PER_BIT,
+                   SEED)
     expected = white * SAMPLE_RATE / 2 * ZT**2
     print(f"white noise: variance {np.var(record):.4e} V^2 against {expected:.4e} V^2")
-    assert output_variance(white, 0.0, frequency, np.full(len(frequency), ZT)) == pytest.approx(expected, rel=1e-3)
+    assert output_variance(density(frequency, white, 0.0), frequency, np.full(len(frequency), ZT)) == pytest.approx(expected, rel=1e-3)
     assert np.var(record) == pytest.approx(expected, rel=0.01)
 
     # Check white and 1/f noise through the example chain against the density's integral
     transfer, _ = example_chain()
     gain = transfer(frequency)
     flicker = white * 3e6
-    record = noise(white, flicker, gain, count, SAMPLES_PER_BIT, SEED)
-    expected = output_variance(white, flicker, frequency, gain)
+    record = noise(density(frequency, white, flicker), gain, count, SAMPLES_PER_BIT, SEED)
+    expected = output_variance(density(frequency, white, flicker), frequency, gain)
     print(f"shaped noise: variance {np.var(record):.4e} V^2 against the integral {expected:.4e} V^2")
     assert np.var(record) == pytest.approx(expected, rel=0.03)
 
     # Draw again with the same seed and with another
-    assert np.array_equal(record, noise(white, flicker, gain, count, SAMPLES_PER_BIT, SEED))
-    assert not np.array_equal(record, noise(white, flicker, gain, count, SAMPLES_PER_BIT, SEED + 1))
+    assert np.array_equal(record, noise(density(frequency, white, flicker), gain, count, SAMPLES_PER_BIT,
+                                        SEED))
+    spectrum = density(frequency, white, flicker)
+    assert not np.array_equal(record, noise(spectrum, gain, count, SAMPLES_PER_BIT, SEED + 1))
 
 
 def test_offset_adds_twice_its_input_value():
     # Keep sigma 40 times below the offset, so that only one tail counts
     white = 6.25e-25
     offset = 4e-3
-    clean = link(flat(), flat(), white, 0.0, 0.0, False, SEED)
+    clean = link(flat(), flat(), white_noise(white), 0.0, False, SEED)
     for sign in (1, -1):
-        shifted = link(flat(), flat(), white, 0.0, sign * offset, True, SEED)
+        shifted = link(flat(), flat(), white_noise(white), sign * offset, True, SEED)
         added = shifted["oma"] - clean["oma"]
         print(f"offset {sign * offset * 1e3:+.1f} mV adds {added * 1e6:.4f} uA against 2 offset / Zt = "
               f"{2 * offset / ZT * 1e6:.4f} uA")
@@ -170,7 +178,7 @@ def test_worse_pattern_in_both_orders():
     def blocked(frequency):
         return np.where(np.asarray(frequency) > 0, ZT, 0.0).astype(complex)
 
-    results = link(blocked, flat(), 1e-24, 0.0, 0.0, False, SEED)
+    results = link(blocked, flat(), white_noise(1e-24), 0.0, False, SEED)
     omas = {order: pattern["oma"] for order, pattern in results["patterns"].items()}
     print(f"DC blocked: PRBS7 {omas[7] * 1e6:.4f} uA, PRBS15 {omas[15] * 1e6:.4f} uA, worse PRBS{results['worse_order']}")
     assert omas[7] > omas[15]
@@ -178,7 +186,7 @@ def test_worse_pattern_in_both_orders():
 
     # The example chain's offset loop droops most over PRBS15's longer runs
     transfer, forward = example_chain()
-    results = link(transfer, forward, 5e-23, 1.5e-16, 4e-3, False, SEED)
+    results = link(transfer, forward, white_noise(5e-23, 1.5e-16), 4e-3, False, SEED)
     omas = {order: pattern["oma"] for order, pattern in results["patterns"].items()}
     print(f"example chain: PRBS7 {omas[7] * 1e6:.4f} uA, PRBS15 {omas[15] * 1e6:.4f} uA, "
           f"worse PRBS{results['worse_order']}")
@@ -189,7 +197,7 @@ def test_worse_pattern_in_both_orders():
 def test_example_chain():
     transfer, forward = example_chain()
     began = time.process_time()
-    results = link(transfer, forward, 5e-23, 1.5e-16, 4e-3, False, SEED)
+    results = link(transfer, forward, white_noise(5e-23, 1.5e-16), 4e-3, False, SEED)
     used = time.process_time() - began
     figures = report(results)
     for name, value in figures.items():
@@ -213,9 +221,9 @@ def test_example_chain():
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"white": -1e-23}, "not negative"),
-    ({"flicker": float("nan")}, "not negative"),
-    ({"white": 0.0, "flicker": 0.0}, "noise is zero"),
+    ({"input_noise": white_noise(-1e-23)}, "not negative"),
+    ({"input_noise": white_noise(1e-23, float("nan"))}, "not negative"),
+    ({"input_noise": white_noise(0.0)}, "noise is zero"),
     ({"transfer": lambda frequency: np.where(frequency > 5e9, np.nan, ZT)}, "not finite"),
     ({"transfer": lambda frequency: ZT}, "returned"),
     ({"transfer": flat(-ZT)}, "closed"),
@@ -225,7 +233,7 @@ def test_example_chain():
     ({"offset_v": float("inf")}, "offset"),
 ])
 def test_bad_input(change, message):
-    arguments = {"transfer": flat(), "forward": flat(), "white": 1e-23, "flicker": 0.0, "offset_v": 0.0,
+    arguments = {"transfer": flat(), "forward": flat(), "input_noise": white_noise(1e-23), "offset_v": 0.0,
                  "offset_measured": False, "seed": SEED}
     arguments.update(change)
     target = arguments.pop("target", BER_TARGET)
