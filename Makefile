@@ -8,7 +8,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom headroom-crossings crossings junction tables layout layout-plot clean
+.PHONY: all typical plots test pytest signoff pending headroom headroom-crossings crossings junction datasheet tables layout layout-plot clean
 
 all: typical plots
 
@@ -53,6 +53,13 @@ crossings: layout
 # Compare the followers' estimated p-well junction with the kit's diode at every corner
 junction: layout
 	$(PYTHON) scripts/junction.py
+
+# Write the datasheet's tables and plots from one signoff run, named by RUN
+RUN_ROOT ?= build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet: name the run, for example RUN='the CI run of .ci/run at commit abc1234'"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py $(RUN_ROOT) doc/img --run "$(RUN)"
+	$(PYTHON) scripts/datasheet.py $(RUN_ROOT) --run "$(RUN)"
 
 # Build the gm/ID and fT tables and their plots
 tables:
