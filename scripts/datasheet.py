@@ -420,9 +420,8 @@ def readme_results(configs, run):
     verdicts = [f"SIGNOFF {verdict(configs[name])} on signoff/{name}.toml" for name in CONFIGS]
     text = [f"The figures below come from {run}, in which `signoff run` ended in {', '.join(verdicts[:-1])} and "
             f"{verdicts[-1]}. tia_core is drawn and extracted (capacitance only), and the other blocks are "
-            f"schematics. Each row gives its worst value over the {len(liftia.corners)} corners and the point that set it. "
-            "The "
-            "[datasheet](doc/datasheet.rst) gives every corner and the crossings.", ""]
+            f"schematics. Each row gives its worst value over the {len(liftia.corners)} corners and the point that "
+            "set it. The [datasheet](doc/datasheet.rst) gives every corner and the crossings.", ""]
     body = []
     for config, rows in ((liftia, liftia.rows), (core, core.rows)):
         for row in rows:

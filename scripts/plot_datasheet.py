@@ -20,7 +20,8 @@ from model.eye import EyeError, mean_phase, read_vdiff, zero_crossings  # noqa: 
 from model.measure import MeasureError, worst  # noqa: E402
 from model.prbs import BIT_TIME, LEAD_IN_BITS, SENT_BITS, T_START  # noqa: E402
 
-CORNERS = [corner["name"] for corner in tomllib.loads((sim.ROOT / "signoff" / "liftia.limits.toml").read_text())["corner"]]
+LIMITS = sim.ROOT / "signoff" / "liftia.limits.toml"
+CORNERS = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 ZT_RUN = "iavg_0.0002"
 DPI = 100
 FLOOR = 1e-18
