@@ -8,7 +8,7 @@ PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all typical plots test pytest signoff pending headroom headroom-crossings crossings junction datasheet tables layout layout-plot clean
+.PHONY: all typical plots model test pytest signoff pending headroom headroom-crossings crossings junction datasheet tables layout layout-plot clean
 
 all: typical plots
 
@@ -20,6 +20,10 @@ typical: layout
 # Draw the typical frequency response and eye
 plots: typical
 	$(PYTHON) scripts/plot_typical.py build/signoff/liftia.sim.ac/spec/ac build/signoff/liftia.sim.prbs/spec/prbs build/plots
+
+# Run the model bench at the typical corner
+model: layout
+	$(SIM) model --corner tt
 
 # Run what CI runs, timing each step
 test:

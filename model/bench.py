@@ -2,6 +2,7 @@
 
 import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -176,7 +177,9 @@ def main():
     for figures in printed:
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-    print(f"model: {time.process_time() - started:.1f} s of CPU in Python, ngspice runs not counted")
+    ngspice = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {time.process_time() - started:.1f} s of CPU in Python and "
+          f"{ngspice.ru_utime + ngspice.ru_stime:.1f} s in ngspice")
     return 0
 
 

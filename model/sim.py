@@ -13,9 +13,10 @@ class SimError(RuntimeError):
 
 
 def read(folder, corner):
-    """{where: {figure: [values]}} from the run and post logs of one corner's runs in folder."""
+    """{where: {figure: [values]}} from the run and post logs, or a command bench's log, of one corner's runs."""
     found = {}
-    for log in sorted(Path(folder).glob("*/run.log")):
+    logs = sorted(Path(folder).glob("*/run.log")) + sorted(Path(folder).glob("*/command.log"))
+    for log in logs:
         if log.parent.name != corner and not log.parent.name.startswith(corner + "_"):
             continue
         text = log.read_text()

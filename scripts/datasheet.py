@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from model import sim
+from model.bench import CURRENTS
 from model.measure import MeasureError, worst
 
 ROOT = sim.ROOT
@@ -334,10 +335,11 @@ def model_figures(liftia):
             raise DatasheetError(f"the model bench has runs {', '.join(runs)} at {corner}, where one was expected")
         figures[corner] = {}
         for name in [name for name, *_ in COMPARISON + BUDGET]:
-            if len(runs[corner].get(name, [])) != 1:
-                raise DatasheetError(f"{folder / corner / 'run.log'} prints {name} "
-                                     f"{len(runs[corner].get(name, []))} times, not once")
-            figures[corner][name] = finite(runs[corner][name][0], name, folder / corner)
+            values = runs[corner].get(name, [])
+            if len(values) != len(CURRENTS):
+                raise DatasheetError(f"{folder / corner / 'run.log'} prints {name} {len(values)} times, not once "
+                                     f"for each of the {len(CURRENTS)} average photocurrents")
+            figures[corner][name] = [finite(value, name, folder / corner) for value in values]
         path = folder / corner / "model.json"
         try:
             records[corner] = json.loads(path.read_text())
@@ -361,28 +363,35 @@ def comparison(liftia, figures, run):
     body = []
     for name, label, unit, kind in COMPARISON:
         body.append([label, unit, kind if kind == "model" else transistors,
-                     *(number(figures[corner][name]) for corner in corners)])
+                     *(" / ".join(number(value) for value in figures[corner][name]) for corner in corners)])
 
     # Add the whole-circuit rows that the model is set beside
     for name, label in (("low_corner", "low-frequency corner, 200 uA"), ("peaking", "peaking, worst"),
                         ("noise", "noise row, worst")):
         row = row_named(liftia, name)
         body.append([label, row.unit, source(liftia, row.bench), *(corner_cell(row, corner) for corner in corners)])
-    text = [f"The model and transistor figures are printed by the model bench in {run}. The last three lines "
-            "are rows of the whole circuit in the same run, worst of both average photocurrents.", ""]
+    currents = " / ".join(f"{current * 1e6:g} uA" for current in CURRENTS)
+    text = [f"The model and transistor figures are printed by the model bench in {run}, at average photocurrents "
+            f"of {currents} in each cell. The last three lines are rows of the whole circuit in the same run, "
+            "worst of both average photocurrents.", ""]
     return text + list_table(["Figure", "Unit", "Source", *corners], body, [34, 8, 10, *[10] * len(corners)])
 
 
 def budget(liftia, figures, records, run):
     corners = liftia.corners
-    body = []
+
+    # Take each corner's budget at the average photocurrent that needs the larger OMA
+    worse = {corner: max(range(len(CURRENTS)), key=lambda index: figures[corner]["oma_ua"][index])
+             for corner in corners}
+    body = [["average photocurrent", "uA", *(f"{CURRENTS[worse[corner]] * 1e6:g}" for corner in corners)]]
     for name, label, unit in BUDGET:
-        cells = [number(figures[corner][name]) for corner in corners]
+        cells = [number(figures[corner][name][worse[corner]]) for corner in corners]
         if name == "offset_mv":
             cells = [cell + (" measured" if records[corner]["offset_measured"] else " entered")
                      for cell, corner in zip(cells, corners)]
         body.append([label, unit, *cells])
-    text = [f"Every figure in this table is the model's, printed by the model bench in {run}.", ""]
+    text = [f"Every figure in this table is the model's, printed by the model bench in {run}, at the average "
+            "photocurrent that needs the larger OMA at each corner.", ""]
     return text + list_table(["Figure", "Unit", *corners], body, [38, 8, *[12] * len(corners)])
 
 

@@ -9,9 +9,9 @@ from pathlib import Path
 
 import matplotlib
 import numpy as np
-from spicelib import RawRead
 
-from model import sim
+from model import raw, sim
+from model.bench import CURRENTS
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -85,14 +85,11 @@ def transimpedance(spec, footnote):
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for index, corner in enumerate(CORNERS):
         path = spec / "ac" / f"{corner}_{ZT_RUN}" / "ac.raw"
-        if not path.is_file():
-            raise PlotError(f"{path} is missing")
         try:
-            raw = RawRead(path, dialect="ngspice", verbose=False)
-            frequency = np.abs(np.array(raw.get_wave(raw.get_trace_names()[0]), dtype=complex))
-            response = np.array(raw.get_wave("v(outp)")) - np.array(raw.get_wave("v(outn)"))
-        except Exception as error:
-            raise PlotError(f"{path} can't be read: {error}") from error
+            frequency, traces = raw.read(path, ["v(outp)", "v(outn)"], plot="AC Analysis")
+        except raw.RawError as error:
+            raise PlotError(str(error)) from error
+        response = traces["v(outp)"] - traces["v(outn)"]
         axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color=f"C{index}", label=corner)
         record = model_record(spec, corner)
         model_frequency, model_zt = series(record, "frequency_hz", "zt_model_ohm", where=f"model.json of {corner}")
@@ -165,9 +162,12 @@ def error_ratio(spec, footnote):
     oma = {}
     for corner in CORNERS:
         figures = sim.read(folder, corner)[corner]
-        if len(figures.get("oma_ua", [])) != 1:
-            raise PlotError(f"{folder / corner / 'run.log'} prints oma_ua {len(figures.get('oma_ua', []))} times")
-        oma[corner] = figures["oma_ua"][0]
+        if len(figures.get("oma_ua", [])) != len(CURRENTS):
+            raise PlotError(f"{folder / corner / 'run.log'} prints oma_ua {len(figures.get('oma_ua', []))} times, "
+                            f"not once for each of {len(CURRENTS)} average photocurrents")
+
+        # Take the OMA at the current whose curves model.json holds
+        oma[corner] = figures["oma_ua"][CURRENTS.index(max(CURRENTS))]
     corner = worst(oma, "max")
     print(f"plot_datasheet: largest OMA {oma[corner]} uA at {corner}", flush=True)
     record = model_record(spec, corner)
