@@ -26,12 +26,16 @@ model: layout
 	$(SIM) model --corner tt
 
 # Run what CI runs, timing each step
+# Every step runs, and the target fails when any of them failed
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
-	echo "step pytest: $$(( $$(date +%s) - start )) s wall"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; \
-	echo "step signoff: $$(( $$(date +%s) - start )) s wall"
-	@$(MAKE) --no-print-directory pending
+	@status=0; \
+	start=$$(date +%s); $(MAKE) --no-print-directory pytest || status=1; \
+	echo "step pytest: $$(( $$(date +%s) - start )) s wall"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory signoff || status=1; \
+	echo "step signoff: $$(( $$(date +%s) - start )) s wall"; \
+	$(MAKE) --no-print-directory pending; \
+	if [ $$status -ne 0 ]; then echo "test: a step failed"; fi; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests

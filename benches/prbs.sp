@@ -1,6 +1,6 @@
 Liftia PRBS7 eye at 1 Gb/s
 
-.include ../cells/liftia.spice
+.include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
 .include prbs7_source.inc

@@ -1,6 +1,6 @@
 Liftia power-up from 0 V
 
-.include ../cells/liftia.spice
+.include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
 .param iavg=100u

@@ -1,7 +1,8 @@
 * Liftia front end top
 
-* The blocks come from the simulator's cell netlist, so this file includes none of them. A block included
-* here ahead of that netlist would hide an extracted copy, because ngspice keeps the first .subckt of a name.
+* This file includes no block. The benches include them through benches/front_end.inc, and the model bench
+* takes them from signoff's cell netlist, because ngspice keeps the first .subckt of a name and a block
+* included here ahead of that netlist would hide the extracted tia_core.
 
 .subckt liftia_open pd outp outn boostm cgatem boostr cgater ctl sg ibias vdd vss
 

@@ -165,3 +165,23 @@ The offset OTA's 5.7 kohm input resistors load the followers once the pair's gat
 from 1 MHz split the difference and put the model's transimpedance 1.2 % high at 100 MHz. The fit now starts
 at 30 MHz, where the bandwidth is decided. The loop gain is then about 3 % low, so the model's low corner
 reads about 3 % high.
+
+Drawn-core configuration lost its blocks
+----------------------------------------
+When cells/liftia.spice stopped including the blocks, signoff/core.toml, which lists tia_core alone, ran the
+ac bench with no tia_bias, tia_buffer or tia_offset, and every run stopped on "unknown subckt". The
+configurations that list every block did not show it. The benches now include benches/front_end.inc, which
+includes every block and then the top level, and signoff drops the blocks that a configuration lists.
+
+CI passed with failed steps
+---------------------------
+``make test`` ran pytest and signoff each in a recipe line that ended with an echo of the step's time, so
+the line's status was the echo's. A CI run with four failed tests and a failed configuration still exited
+with 0. The target now keeps each step's status, runs every step, and exits non-zero when any step failed.
+
+Test raw files ignored by git
+-----------------------------
+The raw-file cases of the model's tests matched the ``*.raw`` line of .gitignore, so the clean clone of CI
+had none of them and four tests failed. The cut-short and garbled cases are hand-cut, so .gitignore now
+keeps tests/cases/raw/*.raw. The good single-pole file is no longer committed at all: the test writes it
+with ngspice from tests/cases/raw/pole.sp.

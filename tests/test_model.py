@@ -48,9 +48,18 @@ def test_single_pole_fit():
     assert core.error_db < 0.05
 
 
-def test_single_pole_raw():
+def pole_raw(folder):
+    """Run the single-pole deck, which writes pole.raw into folder."""
+    deck = folder / "pole.sp"
+    deck.write_text((CASES / "pole.sp").read_text())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "pole.raw"
+
+
+def test_single_pole_raw(tmp_path):
     print("raw: ngspice's ac of a 1 kohm, 159.15 pF node reads -45 degrees and 707 ohm at 1 MHz")
-    frequency, traces = raw.read(CASES / "pole.raw", ["v(a)"], plot="AC Analysis")
+    frequency, traces = raw.read(pole_raw(tmp_path), ["v(a)"], plot="AC Analysis")
     at_pole = traces["v(a)"][np.argmin(np.abs(frequency - 1e6))]
     assert abs(at_pole) == pytest.approx(1e3 / np.sqrt(2), rel=1e-3)
     assert np.angle(at_pole, deg=True) == pytest.approx(-45, abs=0.1)
@@ -111,12 +120,13 @@ def test_bad_raw(name, message):
         raw.read(CASES / name, ["v(a)"], plot="AC Analysis")
 
 
-def test_raw_lacks_trace():
+def test_raw_lacks_trace(tmp_path):
     print("raw: a trace that the file lacks, or a plot of the wrong kind, must fail")
+    path = pole_raw(tmp_path)
     with pytest.raises(raw.RawError, match="lacks v\\(outp\\)"):
-        raw.read(CASES / "pole.raw", ["v(outp)"])
+        raw.read(path, ["v(outp)"])
     with pytest.raises(raw.RawError, match="not Noise"):
-        raw.read(CASES / "pole.raw", ["v(a)"], plot="Noise Spectral Density Curves")
+        raw.read(path, ["v(a)"], plot="Noise Spectral Density Curves")
 
 
 def test_bench_needs_signoff():
