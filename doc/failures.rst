@@ -182,6 +182,6 @@ with 0. The target now keeps each step's status, runs every step, and exits non-
 Test raw files ignored by git
 -----------------------------
 The raw-file cases of the model's tests matched the ``*.raw`` line of .gitignore, so the clean clone of CI
-had none of them and four tests failed. The cut-short and garbled cases are hand-cut, so .gitignore now
-keeps tests/cases/raw/*.raw. The good single-pole file is no longer committed at all: the test writes it
-with ngspice from tests/cases/raw/pole.sp.
+had none of them and four tests failed. The cut-short and garbled cases are hand-cut text in ngspice's
+ASCII raw format, so they are kept as tests/cases/raw/*.txt, and no raw file is committed. The good
+single-pole file is written by the test with ngspice from tests/cases/raw/pole.sp.

@@ -160,6 +160,10 @@ def main():
             print(f"model: {corner}, average photocurrent {iavg * 1e6:g} uA")
             chain, loop_op, transistors = simulate(folder, header, netlist, iavg)
             figures = {**parameters(chain), **compare(chain, transistors)}
+
+            # Show where the loop bench held the sink, and the OTA's own offset there
+            figures["loop_sink_ua"] = loop_op["sink_ua"]
+            figures["loop_offset_mv"] = loop_op["offset_mv"]
             for name, value in figures.items():
                 print(f"model: {iavg * 1e6:g} uA, {name} {value:.5g}")
             results, link_figures = sensitivity(chain)

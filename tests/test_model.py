@@ -111,8 +111,8 @@ def test_worst_corner_rejects():
 
 @pytest.mark.parametrize("name, message", [
     ("missing.raw", "not found"),
-    ("cut_short.raw", "end of file encountered too early"),
-    ("garbled.raw", "can't be read"),
+    ("cut_short.txt", "end of file encountered too early"),
+    ("garbled.txt", "can't be read"),
 ])
 def test_bad_raw(name, message):
     print(f"raw: {name} must fail with '{message}'")
