@@ -25,8 +25,7 @@ plots: typical
 model: layout
 	$(SIM) model --corner tt
 
-# Run what CI runs, timing each step
-# Every step runs, and the target fails when any of them failed
+# Run what CI runs, timing every step and failing if any step failed
 test:
 	@status=0; \
 	start=$$(date +%s); $(MAKE) --no-print-directory pytest || status=1; \

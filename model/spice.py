@@ -1,12 +1,13 @@
 # ngspice runs of the model's block benches
 
+import math
 import re
 import subprocess
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from model.sim import FIGURE, ROOT
+
 BENCHES = ROOT / "benches" / "model"
-PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", re.M)
 START_UP = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 RUN_LIMIT = 900
 
@@ -54,8 +55,11 @@ def run(path, expect=()):
         shown = "\n".join(problems[:8]) or text[-2000:]
         raise SpiceError(f"{path.name} failed (exit {done.returncode}), see {log}:\n{shown}")
 
-    values = {name.lower(): float(value) for name, value in PRINTED.findall(text)}
+    values = {name.lower(): float(value) for name, value in FIGURE.findall(text)}
     missing = [name for name in expect if name not in values]
     if missing:
         raise SpiceError(f"{path.name} printed no {', '.join(missing)}, see {log}")
+    unset = [name for name in expect if not math.isfinite(values[name])]
+    if unset:
+        raise SpiceError(f"{path.name} printed {', '.join(unset)} with no finite value, see {log}")
     return values

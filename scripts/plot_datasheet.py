@@ -75,6 +75,14 @@ def shown(ratio):
     return np.where(ratio >= FLOOR, ratio, np.nan)
 
 
+def frequency_axes(axes, ylabel, title):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+
+
 def finish(figure, footnote):
     figure.text(0.01, 0.01, footnote, fontsize=5.5, color="0.4")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -95,11 +103,7 @@ def transimpedance(spec, footnote):
         model_frequency, model_zt = series(record, "frequency_hz", "zt_model_ohm", where=f"model.json of {corner}")
         axes.semilogx(model_frequency, 20 * np.log10(model_zt), "--", color=f"C{index}", linewidth=1)
     axes.set_xlim(1e3, 2e10)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Zt| (dBohm)")
-    axes.set_title("Differential transimpedance, iavg 200 uA (dashed: model)", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    frequency_axes(axes, "|Zt| (dBohm)", "Differential transimpedance, iavg 200 uA (dashed: model)")
     return "datasheet_zt.png", finish(figure, footnote)
 
 
@@ -149,11 +153,7 @@ def noise(spec, footnote):
             raise PlotError(f"model.json of {corner} holds a negative noise density")
         axes.loglog(frequency, np.sqrt(circuit) * 1e12, color=f"C{index}", label=corner)
         axes.loglog(frequency, np.sqrt(model) * 1e12, "--", color=f"C{index}", linewidth=1)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/rtHz)")
-    axes.set_title("Input-referred current noise density (dashed: model)", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7)
+    frequency_axes(axes, "input noise (pA/rtHz)", "Input-referred current noise density (dashed: model)")
     return "datasheet_noise.png", finish(figure, footnote)
 
 
