@@ -2,9 +2,13 @@
 
 CONFIG := signoff/liftia.toml
 CONFIGS := $(CONFIG) signoff/core.toml signoff/crossings.toml
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+READY := $(VENV)/ready
 
-# Scripts import the model package from the project's root
+# Put the project's Python first, so that signoff's post scripts and command benches run in it too,
+# and let scripts import the model package from the project's root
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PYTHONPATH := $(CURDIR)
 SIM := signoff sim $(CONFIG)
 
@@ -12,13 +16,20 @@ SIM := signoff sim $(CONFIG)
 
 all: typical plots
 
+# Make the Python environment from requirements.txt, again whenever that file is newer
+$(READY): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --no-cache-dir --disable-pip-version-check -q -r requirements.txt
+	touch $@
+
 # Run the whole circuit at the typical corner, with tia_core extracted
 typical: layout
 	$(SIM) ac --corner tt
 	$(SIM) prbs --corner tt
 
 # Draw the typical frequency response and eye
-plots: typical
+plots: typical $(READY)
 	$(PYTHON) scripts/plot_typical.py build/signoff/liftia.sim.ac/spec/ac build/signoff/liftia.sim.prbs/spec/prbs build/plots
 
 # Run the model bench at the typical corner
@@ -36,7 +47,7 @@ test:
 	if [ $$status -ne 0 ]; then echo "test: a step failed"; fi; \
 	exit $$status
 
-pytest:
+pytest: $(READY)
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
@@ -47,10 +58,10 @@ pending:
 	@cat signoff/pending
 
 # List saturation headroom at both slow corners, or at the crossings
-headroom:
+headroom: $(READY)
 	$(PYTHON) scripts/headroom.py ss_cold ss_hot
 
-headroom-crossings:
+headroom-crossings: $(READY)
 	$(PYTHON) scripts/headroom.py ss_cold_low ss_hot_low ff_hot_low ff_hot_high ff_cold_high tt_low tt_high
 
 # Run the block and whole-circuit benches at the crossings, and tabulate them in doc/crossings.rst
@@ -63,18 +74,18 @@ junction: layout
 
 # Write the datasheet's tables and plots from one signoff run, named by RUN
 RUN_ROOT ?= build/signoff
-datasheet:
+datasheet: $(READY)
 	@test -n "$(RUN)" || { echo "make datasheet: name the run, for example RUN='the CI run of .ci/run at commit abc1234'"; exit 1; }
 	$(PYTHON) scripts/plot_datasheet.py $(RUN_ROOT) doc/img --run "$(RUN)"
 	$(PYTHON) scripts/datasheet.py $(RUN_ROOT) --run "$(RUN)"
 
 # Build the gm/ID and fT tables and their plots
-tables:
+tables: $(READY)
 	$(PYTHON) scripts/gmid_tables.py build
 	$(PYTHON) scripts/gmid_tables.py plot
 
 # Draw tia_core into build/gds
-layout:
+layout: $(READY)
 	$(PYTHON) scripts/layout_tia_core.py
 
 # Draw the layout picture for the docs

@@ -5,11 +5,12 @@ Liftia output followers into the load
 .include ../cells/tia_offset.spice
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u
+.param iavg=100u pdn=0
 
 vdd vdd 0 {vdd}
+vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
-xbias ibias vbn vbnc vbd vdd 0 tia_bias
+xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 
 * drive from copies of the post-amplifier loads, 200 uA each
 xrp vdd inp 0 sky130_fd_pr__res_high_po w=1.41 l=1.85
@@ -19,7 +20,7 @@ isign inn 0 dc 200u ac 0.5
 
 * followers into the load pair and the offset loop's inputs, whose sink sits on a held input node
 xbuf inp inn outp outn vbn vdd 0 tia_buffer
-xoffset outp outn sg sg held vbn vbnc vdd 0 tia_offset
+xoffset outp outn sg sg held imon vbn vbnc vbd pdn vdd 0 tia_offset
 vheld held 0 0.7
 
 .control

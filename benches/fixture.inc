@@ -13,3 +13,6 @@ cpad pd 0 50f
 iload 0 ibload 20u
 ribload ibload 0 10meg
 xload outp outn vddload 0 ibload la_input
+
+* monitor pin held at the bottom of its range
+vimon imon 0 0.9

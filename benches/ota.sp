@@ -1,6 +1,7 @@
 Liftia offset-loop integrator block bench
 
 .param vdd=1.8
+.param pdn=0
 .param vcm=0.85
 .param vdrain=0.6
 .param vctl=0.8
@@ -11,11 +12,13 @@ Liftia offset-loop integrator block bench
 vbias vddb 0 {vdd}
 ibench 0 ibias 10u
 rshunt ibias 0 10meg
-xbias ibias vbn vbnc vbd vddb 0 tia_bias
+vpdn pdn 0 {pdn*vdd}
+xbias ibias vbn vbnc vbd pdn vddb 0 tia_bias
 
 * place the block with ctl and sg joined as in the product
 vdut vdda 0 {vdd}
-xdut senp senn ctl ctl drain vbn vbnc vdda 0 tia_offset
+xdut senp senn ctl ctl drain imon vbn vbnc vbd pdn vdda 0 tia_offset
+vimon imon 0 0.9
 
 * hold the sink drain as the next stage does
 vdrain dsrc 0 {vdrain}
@@ -36,7 +39,7 @@ rsrcp acp senp 1k
 rsrcn sn senn 1k
 
 .control
-save all @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm9.msky130_fd_pr__nfet_01v8[gm]
 save @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id]
 
@@ -62,7 +65,7 @@ echo "o1_v = $&o1_v"
 * sweep the sink through the OTA, drain at 0.6 V
 dc vset 0.4 1.3 0.002
 let isink = -i(vdrain)
-let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_sink = deriv(isink)/deriv(v(ctl))
 meas dc sg_lo find v(ctl) when isink=35u
 meas dc margin_lo find margin when isink=35u
@@ -118,7 +121,7 @@ echo "loop_pm_35u_est_deg = $&pm_lo"
 alter vdrain dc = 0.5
 dc vset 0.4 1.3 0.002
 let isink = -i(vdrain)
-let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
 meas dc margin_lo5 find margin when isink=35u
 meas dc margin_hi5 find margin when isink=230u
 meas dc imax find isink when margin=50m

@@ -5,11 +5,12 @@ Liftia post-amplifier gain and bandwidth
 .include ../cells/tia_buffer.spice
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u
+.param iavg=100u pdn=0
 
 vdd vdd 0 {vdd}
+vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
-xbias ibias vbn vbnc vbd vdd 0 tia_bias
+xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 
 * drive from copies of the input-stage loads, 250 uA each, as the input stages do
 xrp vdd inp 0 sky130_fd_pr__res_high_po w=1.41 l=5.75

@@ -4,11 +4,12 @@ Liftia PRBS7 eye at 1 Gb/s
 .include ../cells/la_input.spice
 .include fixture.inc
 .include prbs7_source.inc
-.param iavg=100u ipp=50u
+.param iavg=100u ipp=50u pdn=0
 
 vdd vdd 0 {vdd}
+vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn ibias vdd 0 liftia
+xdut pd outp outn imon ibias pdn vdd 0 liftia
 
 .control
 * 20-bit lead-in and one measured period from the mean, noiseless

@@ -2,18 +2,21 @@ Liftia input stages and their bias sinks
 
 .include ../cells/tia_bias.spice
 .include ../cells/tia_core.spice
+.include ../cells/tia_filter.spice
 .include ../cells/tia_buffer.spice
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u
+.param iavg=100u pdn=0
 
 vdd vdd 0 {vdd}
+vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
 
 * core with the replica filter, the followers and the load as its next stages
-xbias ibias vbn vbnc vbd vdd 0 tia_bias
-xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd vdd 0 tia_core
-xcf rep vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
+xfilter vdd vddl vddb 0 tia_filter
+xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd pdn vddl vddb vdd 0 tia_core
+xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
 
 * photocurrent of iavg, with the loop's share drawn off by a bench sink so the main stage sits at its quiescent point

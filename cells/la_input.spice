@@ -4,8 +4,8 @@
 
 * bias, ten times the ib current in the tail
 * gm/ID 12.5 at 5 uA/um
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
 * gm/ID 21 at 3.5 uA/um leaves the tail 0.18 V at ss_cold with 0.8 V at the inputs

@@ -14,8 +14,7 @@ xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=20
 cpw1 outp vdd 69f
 cpw2 outn vdd 69f
 
-* sinks, 30 units of the vbn mirror each
-* A single wide device copies the w=4 reference high (narrow-width shift), so each carries 320 to 370 uA.
-xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
-xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+* sinks, 30 fingers of the vbn reference's own w=2 finger each
+xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tia_buffer

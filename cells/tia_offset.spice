@@ -1,6 +1,6 @@
 * Liftia offset-loop integrator and sink
 
-.subckt tia_offset senp senn ctl sg drain vbn vbnc vdd vss
+.subckt tia_offset senp senn ctl sg drain imon vbn vbnc vbd pdn vdd vss
 
 * The first stage folds into an NMOS mirror and the second stage is an NMOS common-source device, so o1,
 * ctl and sg are referred to vss, the sink's own source, and not to vdd.
@@ -73,8 +73,70 @@ xcc cz ctl sky130_fd_pr__cap_mim_m3_1 w=114 l=113
 xcf sg vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * sink the average input current
+* ten separate w=3 fingers, so that the monitor's one-finger copy is judged against each draw
 * 7.7 uA/um at 230 uA holds Vdsat to 0.19 V at ss 85 C
-xmsink drain sg ssink vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xmsink0 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink1 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink2 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink3 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink4 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink5 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink6 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink7 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink8 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmsink9 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 0.99 kohm drops 0.23 V at 230 uA, which leaves 78 mV above saturation with the drain at 0.50 V
 xrsink ssink vss vss sky130_fd_pr__res_high_po_1p41 l=3.1
+
+* monitor: a tenth of the loop sink
+* One finger of the sink over ten series copies of its resistor, heads included, so the ratio holds at
+* every corner.
+xmcopy xcopy sg scopy vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrcopy0 scopy rcopy1 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy1 rcopy1 rcopy2 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy2 rcopy2 rcopy3 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy3 rcopy3 rcopy4 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy4 rcopy4 rcopy5 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy5 rcopy5 rcopy6 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy6 rcopy6 rcopy7 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy7 rcopy7 rcopy8 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy8 rcopy8 rcopy9 vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xrcopy9 rcopy9 vss vss sky130_fd_pr__res_high_po_1p41 l=3.1
+
+* monitor: a tenth of the replica's pre-offset balance
+* An exact copy of the pre-offset sink in tia_core, its current divided by ten in a PMOS mirror and
+* taken from the copy's drain node xcopy
+xmprec pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrprec sprec vss vss sky130_fd_pr__res_high_po w=1.41 l=20
+xmprecc pdiode vbnc pdiode_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold
+xmpdiv0 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv1 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv2 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv3 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv4 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv5 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv6 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv7 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv8 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdiv9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpout xcopy pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* monitor cascode into the pin
+* vbnc less an lvt Vgs puts xcopy at 0.55 to 0.65 V, near the level of pd that the sink's drain sees,
+* and the pin can go from 0.9 to 1.5 V
+xmcasc imon vbnc xcopy vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down input, true and complement
+xminv1n pdn_b pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv1p pdn_b pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminv2n pdn_t pdn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xminv2p pdn_t pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power down: output and sink gate to vss, PMOS gates to vdd
+xmoffctl ctl pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffsg sg pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffpb pb pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffpbl pbl pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffpd pdiode pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tia_offset

@@ -11,7 +11,8 @@ xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.
 xr1 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=1.85
 xr2 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=1.85
 
-* tail, 40 units of the vbn mirror
-* One wide device copies the w=4 reference high (narrow-width shift), so the tail carries 410 to 460 uA.
-xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* tail, 40 fingers of the vbn reference's own w=2 finger
+* The kit bins each m copy as its own finger, so the ratio holds at every corner. One w=80 device copied
+* the reference about 10 % high from its narrow-width shift.
+xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=40 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends tia_postamp

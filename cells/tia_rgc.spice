@@ -1,6 +1,6 @@
 * Liftia regulated-cascode input stage
 
-.subckt tia_rgc in out boost cgate vbd vdd vss
+.subckt tia_rgc in out boost cgate vbd en vddl vddb vdd vss
 
 * common-gate device
 * gm/ID 19 at 6 uA/um, fT 11 GHz; its 55 fF of gate load puts the booster drain pole near 0.7 GHz with RB
@@ -14,20 +14,29 @@ xmb boost in bdeg vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd
 * RB and RE are each two series halves, for the interleaved layout. The second half brings a second
 * pair of contact heads (about 221 ohm at 1.41 um), so each half is shortened to keep the single
 * resistor's value at tt: RB 7.4 um for 16 um, RE 2.05 um for 5.3 um.
-xrb1 vdd rb_middle vss sky130_fd_pr__res_high_po w=1.41 l=7.4
+xrb1 vddb rb_middle vss sky130_fd_pr__res_high_po w=1.41 l=7.4
 xrb2 rb_middle boost vss sky130_fd_pr__res_high_po w=1.41 l=7.4
 xre1 bdeg re_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.05
-xre2 re_middle vss vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+xre2 re_middle bsw vss sky130_fd_pr__res_high_po w=1.41 l=2.05
+
+* power-down switch in the booster's source leg
+* 10/0.15 is at most 60 ohm at ss_cold, under a twentieth of RE, so the booster gain moves by under 5 %
+xmsw bsw en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, 0.4 V at 250 uA
 * halves of 2.27 um stand for the single 5.75 um load, shortened for the second pair of heads
-xrd1 vdd rd_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xrd1 vddl rd_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 xrd2 rd_middle out vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
 * degenerated input bias sink
-* 11 copies of the vbd reference at its gm/ID of 12.5 and 5 uA/um, 0.17 V across the resistor
-xms in vbd sdeg vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 ad=12.8 as=12.8 pd=88.6 ps=88.6
+* 22 fingers of the vbd reference's own w=2 finger at its gm/ID of 12.5 and 5 uA/um, 0.17 V across the resistor
+xms in vbd sdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=22 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * halves of 5.61 um stand for the single 12.5 um resistor, shortened for the second pair of heads (about 59 ohm)
 xrs1 sdeg rs_middle vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+
+* power-down clamp to vdd
+* With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent:
+* under 0.2 V at 1 mA at ss 1.71 V, and about 8 fF on the input when off.
+xmclamp in en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tia_rgc

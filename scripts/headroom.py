@@ -12,7 +12,7 @@ import corners as corner_table
 ROOT = corner_table.ROOT
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 LIMIT_V = 0.05
-BLOCKS = ("tia_bias", "tia_core", "tia_buffer", "tia_offset", "la_input")
+BLOCKS = ("tia_bias", "tia_core", "tia_filter", "tia_buffer", "tia_offset", "la_input")
 
 
 def read_cells(folder):
@@ -53,7 +53,7 @@ def deck(corner, paths, iavg, cells):
     lines = [f"* headroom at {corner['name']}", corner_table.header(corner), f".param iavg={iavg}",
              *[f".include {cells}/{block}.spice" for block in BLOCKS], f".include {cells}/liftia.spice",
              f".include {ROOT}/benches/fixture.inc", "vdd vdd 0 {vdd}", "vddload vddload 0 {vdd}",
-             "xdut pd outp outn ibias vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
+             "vpdn pdn 0 0", "xdut pd outp outn imon ibias pdn vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
     for path in paths:
         lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "gm", "vds", "vgs", "vth", "vdsat")))
     lines += [".endc", ".end"]
