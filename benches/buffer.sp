@@ -20,7 +20,8 @@ isign inn 0 dc 200u ac 0.5
 
 * followers into the load pair and the offset loop's inputs, whose sink sits on a held input node
 xbuf inp inn outp outn vbn vdd 0 tia_buffer
-xoffset outp outn sg sg held imon vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset outp outn sg sg held imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
+vcas vcas 0 1.2
 vheld held 0 0.7
 
 .control

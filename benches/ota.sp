@@ -17,8 +17,9 @@ xbias ibias vbn vbnc vbd pdn vddb 0 tia_bias
 
 * place the block with ctl and sg joined as in the product
 vdut vdda 0 {vdd}
-xdut senp senn ctl ctl drain imon vbn vbnc vbd pdn vdda 0 tia_offset
+xdut senp senn ctl ctl drain imon vcas vbn vbnc vbd pdn vdda 0 tia_offset
 vimon imon 0 0.9
+vcas vcas 0 1.2
 
 * hold the sink drain as the next stage does
 vdrain dsrc 0 {vdrain}

@@ -14,6 +14,7 @@ iphoto 0 phj dc {iavg}
 
 .control
 ac dec 40 10k 3g
+write psrr.raw v(outp) v(outn)
 
 * largest supply gain from 100 kHz to 100 MHz
 let supply_gain = db(v(outp) - v(outn))

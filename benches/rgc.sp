@@ -12,16 +12,31 @@ vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
 
+* the core's own vdd carries only the post-amplifier's loads, and the followers' vdd only the followers
+vddcore vddcore 0 {vdd}
+vddbuf vddbuf 0 {vdd}
+
 * core with the replica filter, the followers and the load as its next stages
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 xfilter vdd vddl vddb 0 tia_filter
-xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd pdn vddl vddb vdd 0 tia_core
+xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd pdn vddl vddb vddcore 0 tia_core
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
-xbuf postp postn outp outn vbn vdd 0 tia_buffer
+xbuf postp postn outp outn vbn vddbuf 0 tia_buffer
 
 * photocurrent of iavg, with the loop's share drawn off by a bench sink so the main stage sits at its quiescent point
 iphoto 0 phj dc {iavg} ac 1
 iloop pd 0 dc {iavg+30u}
+
+* finger test: thirty vbn fingers (w=4 l=1) written three ways, each against thirty times one finger
+* The kit applies its narrow-width and corner shifts per instance, so only the m copy holds the ratio.
+vfinger finger 0 0.8
+xfingerunit finger vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vfingerwide fingerwide 0 0.8
+xfingerwide fingerwide vbn 0 0 sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+vfingernf fingernf 0 0.8
+xfingernf fingernf vbn 0 0 sky130_fd_pr__nfet_01v8 w=120 l=1 nf=30 ad=34.8 as=34.8 pd=240.58 ps=240.58
+vfingerm fingerm 0 0.8
+xfingerm fingerm vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * resistor copies, read at the corner, to turn the sinks' source voltages into currents
 * Each copy must keep the geometry of the resistor it stands for in tia_rgc, tia_core and tia_bias.
@@ -50,6 +65,27 @@ let postamp_cm_v = (v(postp) + v(postn)) / 2
 let buffer_cm_v = (v(outp) + v(outn)) / 2
 print ibench_ua sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre
 print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
+
+* mirror copies against their design ratios to the bench current
+let reference_vbn_ua = @m.xbias.xmvbn.msky130_fd_pr__nfet_01v8[id] * 1e6
+let tail_ua = -i(vddcore) * 1e6
+let follower_ua = -i(vddbuf) / 2 * 1e6
+let error_reference = abs(reference_vbn_ua / (2 * ibench_ua) - 1)
+let error_tail = abs(tail_ua / (40 * ibench_ua) - 1)
+let error_follower = abs(follower_ua / (30 * ibench_ua) - 1)
+let error_main = abs(sink_main_ua / (22 * ibench_ua) - 1)
+let error_replica = abs(sink_replica_ua / (22 * ibench_ua) - 1)
+let copy_error_pct = 100 * max(max(max(error_reference, error_tail), max(error_follower, error_main)), error_replica)
+let tail_v = v(xcore.xpost.tail)
+let vbn_v = v(vbn)
+print reference_vbn_ua tail_ua follower_ua copy_error_pct tail_v vbn_v
+
+* which way of writing thirty fingers copies one finger thirty times
+let finger_ua = -i(vfinger) * 1e6
+let wide_ratio = i(vfingerwide) / (30 * i(vfinger))
+let nf_ratio = i(vfingernf) / (30 * i(vfinger))
+let m_ratio = i(vfingerm) / (30 * i(vfinger))
+print finger_ua wide_ratio nf_ratio m_ratio
 
 * transimpedance of the main stage into the post-amplifier
 ac dec 40 1meg 20g

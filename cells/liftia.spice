@@ -23,7 +23,7 @@ xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd vss tia_buffer
 
 * offset loop, sinking at the main input, and the average-current monitor
-xoffset outp outn ctl sg pd imon vbn vbnc vbd pdn vdd vss tia_offset
+xoffset outp outn ctl sg pd imon cgater vbn vbnc vbd pdn vdd vss tia_offset
 
 * estimated wire loads between blocks
 cwpd pd vss 10f

@@ -14,7 +14,7 @@ xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=20
 cpw1 outp vdd 69f
 cpw2 outn vdd 69f
 
-* sinks, 30 fingers of the vbn reference's own w=2 finger each
-xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=30 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sinks, 30 fingers of the vbn reference's own w=4 l=1 finger each
+xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tia_buffer

@@ -1,6 +1,6 @@
 * Liftia offset-loop integrator and sink
 
-.subckt tia_offset senp senn ctl sg drain imon vbn vbnc vbd pdn vdd vss
+.subckt tia_offset senp senn ctl sg drain imon vcas vbn vbnc vbd pdn vdd vss
 
 * The first stage folds into an NMOS mirror and the second stage is an NMOS common-source device, so o1,
 * ctl and sg are referred to vss, the sink's own source, and not to vdd.
@@ -54,8 +54,9 @@ xm9 ctl o1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=
 xm10 ctl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * bias the output load
-* one vbn unit, cascoded, about 8 uA
-xmlb1 pln vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* half the W/L of a vbn finger, cascoded, about 5 uA
+* A whole finger doubles the output stage's current and costs 7 dB of supply rejection at 2.5 MHz.
+xmlb1 pln vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlb2 pbl vbnc pln vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlp pbl pbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
@@ -108,7 +109,7 @@ xrcopy9 rcopy9 vss vss sky130_fd_pr__res_high_po_1p41 l=3.1
 * taken from the copy's drain node xcopy
 xmprec pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrprec sprec vss vss sky130_fd_pr__res_high_po w=1.41 l=20
-xmprecc pdiode vbnc pdiode_c vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprecc pdiode vcas pdiode_c vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold
 xmpdiv0 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdiv1 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -123,9 +124,10 @@ xmpdiv9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.1
 xmpout xcopy pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * monitor cascode into the pin
-* vbnc less an lvt Vgs puts xcopy at 0.55 to 0.65 V, near the level of pd that the sink's drain sees,
-* and the pin can go from 0.9 to 1.5 V
-xmcasc imon vbnc xcopy vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both cascodes take the replica's common-gate bias (vcas) and run near its current density, so xcopy
+* and pdiode_c sit at the replica input's level, which is the level of pd, at every corner. The pin can
+* then go from 0.9 to 1.5 V.
+xmcasc imon vcas xcopy vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * power-down input, true and complement
 xminv1n pdn_b pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

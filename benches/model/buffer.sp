@@ -7,6 +7,7 @@ Liftia model: tia_buffer into its loads
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
 vimon imon 0 0.9
+vcas vcas 0 1.2
 vddload vddload 0 {vdd}
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 ibench 0 ibias 10u
@@ -21,7 +22,7 @@ xbuf inp inn outp outn vbn vdd 0 tia_buffer
 iload 0 ibload 20u
 ribload ibload 0 10meg
 xload outp outn vddload 0 ibload la_input
-xoffset outp outn ctl ctl held imon vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset outp outn ctl ctl held imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
 vheld held 0 {pd_v}
 cwoutp outp 0 20f
 cwoutn outn 0 20f

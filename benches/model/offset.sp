@@ -7,13 +7,14 @@ Liftia model: tia_offset integrator and sink
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
 vimon imon 0 0.9
+vcas vcas 0 1.2
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 ibench 0 ibias 10u
 ribench ibias 0 10meg
 
 * hold the sink drain at the input level
 vdrain drain 0 {pd_v}
-xoffset senp senn sg sg drain imon vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset senp senn sg sg drain imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
 
 * drive the inputs at the followers' levels, whose own noise the buffer bench gives
 * A DC-only servo through the 1 F capacitor adds sg - sg_v to senn, so the operating point holds the sink

@@ -1,0 +1,48 @@
+Liftia power-down and wake-up
+
+.include front_end.inc
+.include ../cells/la_input.spice
+.include fixture.inc
+.param iavg=100u pdn=0 light=0 ilight=200u twake=1
+* light 0 is dark, 1 the power-down test level ilight, 2 the mean photocurrent iavg
+
+vdd vdd 0 {vdd}
+vddload vddload 0 {vdd}
+
+* power-down pin at pdn, falling with a 1 ns edge at twake
+vpdn pdn 0 pwl(0 {pdn*vdd} {twake} {pdn*vdd} {twake+1n} 0)
+xdut pd outp outn imon ibias pdn vdd 0 liftia
+iphoto 0 phj dc {(light == 1) * ilight + (light == 2) * iavg}
+
+.control
+* supply current in power-down, dark, bench current applied
+alterparam pdn=1
+alterparam light=0
+reset
+tran 10n 2u
+meas tran idd_off avg i(vdd) from=1u to=2u
+let pdn_current_ua = -idd_off * 1e6
+print pdn_current_ua
+
+* input level in power-down with light
+alterparam light=1
+reset
+tran 10n 2u
+let pd_over = v(pd) - v(vdd)
+meas tran pd_over_end find pd_over at=2u
+let pdn_pd_level_mv = pd_over_end * 1000
+print pdn_pd_level_mv
+
+* wake-up with the mean photocurrent present throughout
+alterparam light=2
+alterparam twake=5u
+reset
+tran 2n 155u 0 20n
+let vod = v(outp) - v(outn)
+meas tran vod_end find vod at=155u
+let settle_error = abs(vod - vod_end)
+meas tran t_settled when settle_error=4m cross=last
+let wake_time_us = (t_settled - 5u) * 1e6
+print wake_time_us
+.endc
+.end
