@@ -17,6 +17,7 @@ LAYER = {
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "psdm": (94, 20), "nsdm": (93, 44), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
+    "nwell": (64, 20),
 }
 LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
@@ -29,13 +30,21 @@ MOS = {
     "m1_dummy": ("nfet_01v8_lvt", 5, 0.15, 2),
     "mb_unit": ("nfet_01v8_lvt", 4, 0.15, 2),
     "mb_dummy": ("nfet_01v8_lvt", 4, 0.15, 2),
-    "ms_unit": ("nfet_01v8", 5.5, 0.5, 4),
-    "ms_dummy": ("nfet_01v8", 5.5, 0.5, 2),
-    "pre_unit": ("nfet_01v8", 6, 0.5, 1),
+    "ms6_unit": ("nfet_01v8", 2, 0.5, 6),
+    "ms5_unit": ("nfet_01v8", 2, 0.5, 5),
+    "ms_dummy": ("nfet_01v8", 2, 0.5, 1),
+    "pre_unit": ("nfet_01v8", 2, 0.5, 3),
+    "sw_unit": ("nfet_01v8", 2.5, 0.15, 2),
+    "sw_dummy": ("nfet_01v8", 2.5, 0.15, 2),
+    "clamp_unit": ("pfet_01v8", 2, 0.15, 4),
+    "clamp_dummy": ("pfet_01v8", 2, 0.15, 2),
+    "pdnn_unit": ("nfet_01v8", 1, 0.15, 1),
+    "pdnp_unit": ("pfet_01v8", 2, 0.15, 1),
     "pair_unit": ("nfet_01v8", 5, 0.15, 4),
     "pair_dummy": ("nfet_01v8", 5, 0.15, 2),
-    "tail_unit": ("nfet_01v8", 5, 0.5, 8),
-    "tail_dummy": ("nfet_01v8", 5, 0.5, 2),
+    "tail7_unit": ("nfet_01v8", 2, 0.5, 7),
+    "tail6_unit": ("nfet_01v8", 2, 0.5, 6),
+    "tail_dummy": ("nfet_01v8", 2, 0.5, 1),
 }
 # rs, rb, re and rd units are the series halves of tia_rgc, while rpre and rl are whole
 RES = {
@@ -141,9 +150,9 @@ def track(row, net, y):
     return tracks[row, net]
 
 
-def tap(x0, x1, y):
+def tap(x0, x1, y, implant="psdm"):
     rect("tap", x0, y - TAP_HALF, x1, y + TAP_HALF)
-    rect("psdm", x0 - 0.125, y - TAP_HALF - 0.125, x1 + 0.125, y + TAP_HALF + 0.125)
+    rect(implant, x0 - 0.125, y - TAP_HALF - 0.125, x1 + 0.125, y + TAP_HALF + 0.125)
     rect("li", x0, y - TAP_HALF, x1, y + TAP_HALF)
     rect("met1", x0, y - TAP_HALF, x1, y + TAP_HALF)
     count = int((x1 - x0 - 0.5) / 0.34) + 1
@@ -184,30 +193,39 @@ class Mos:
         self.cell = cell
         self.diff = boxes(cell, "diff")[0]
         x0, y0, x1, y1 = self.diff
-        self.stripes = sorted((b[0] + b[2]) / 2 for b in boxes(cell, "met1") if b[3] <= y1 + 0.01)
+        self.stripes = sorted(b for b in boxes(cell, "met1") if b[3] <= y1 + 0.01)
         self.gate_li = union([b for b in boxes(cell, "li") if b[1] > y1])
         self.gate_met1 = union([b for b in boxes(cell, "met1") if b[1] > y1])
         self.npc = union(boxes(cell, "npc"))
         self.width = x1 - x0
 
 
-def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5):
+def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5, rail="vss"):
     """Place MOS units left to right with diffusion bottoms aligned, and wire them to tracks."""
     shapes = [Mos(cells[u[0]]) for u in units]
     total = sum(s.width for s in shapes) + gap * (len(units) - 1)
     y_diff = y_tap + TAP_HALF + 0.45
-    height = min(s.diff[3] - s.diff[1] for s in shapes)
-    # spread the tracks over each half of the stripes to cut their coupling
-    source_pitch = spread(0.48 * height - 0.7, len(source_nets))
-    drain_pitch = spread(0.48 * height - 0.7, len(drain_nets))
-    sd_tracks = {net: track(name, net, y_diff + 0.45 + source_pitch * i) for i, net in enumerate(source_nets)}
+    height = max(s.diff[3] - s.diff[1] for s in shapes)
+    if height < 3:
+        # Narrow units have room for their drain tracks only, so their source tracks run under the
+        # diffusion. A shorter unit in the row takes the lowest drain track.
+        y_diff += TRACK_PITCH * len(source_nets)
+        source_y = [y_diff - 0.35 - TRACK_PITCH * i for i in range(len(source_nets))]
+        drain_pitch = TRACK_PITCH
+    else:
+        # spread the tracks over each half of the stripes to cut their coupling
+        source_pitch = spread(0.48 * height - 0.7, len(source_nets))
+        drain_pitch = spread(0.48 * height - 0.7, len(drain_nets))
+        source_y = [y_diff + 0.45 + source_pitch * i for i in range(len(source_nets))]
+    sd_tracks = {net: track(name, net, y) for net, y in zip(source_nets, source_y)}
     sd_tracks.update({net: track(name, net, y_diff + height - 0.45 - drain_pitch * i)
                       for i, net in enumerate(drain_nets)})
     bar = max(s.gate_met1[1] - s.diff[1] for s in shapes) + y_diff
-    gate_tracks = {net: track(name, net, bar + 0.16 + GATE_PITCH * i) for i, net in enumerate(gate_nets)}
+    gate_tracks = {net: track(name + "_gate", net, bar + 0.16 + GATE_PITCH * i)
+                   for i, net in enumerate(gate_nets)}
     y_next = bar + 0.16 + GATE_PITCH * (len(gate_nets) - 1) + 0.5
     x = center - total / 2
-    implants = {"nsdm": [], "lvtn": []}
+    implants = {"nsdm": [], "psdm": [], "lvtn": [], "nwell": []}
     for (_, source, gate, drain), s in zip(units, shapes):
         ox, oy = x - s.diff[0], y_diff - s.diff[1]
         top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
@@ -224,18 +242,19 @@ def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=
         middle = x + s.width / 2
 
         # connect sources (even stripes) and drains (odd stripes)
-        for index, stripe in enumerate(s.stripes):
+        for index, (bx0, by0, bx1, by1) in enumerate(s.stripes):
             net = source if index % 2 == 0 else drain
-            sx = stripe + ox
-            if net == "vss":
+            sx = (bx0 + bx1) / 2 + ox
+            if net == rail:
                 rect("met1", sx - 0.115, y_tap, sx + 0.115, y_diff + 0.1)
             else:
                 wire = sd_tracks[net]
+                rect("met1", sx - 0.115, min(by0 + oy, wire.y), sx + 0.115, max(by1 + oy, wire.y))
                 via1(sx, wire.y, pad_width=0.26)
                 wire.reach(sx)
 
         # connect the gate bar
-        if gate == "vss":
+        if gate == rail:
             rect("met1", middle - 0.16, my0 + oy, middle + 0.16, y_next)
         else:
             wire = gate_tracks[gate]
@@ -267,6 +286,12 @@ def res_width(name, count):
     return count * width + (count - 1) * 0.48
 
 
+def levels(nets):
+    """Track level of each net, where the nets of a tuple share one level on separate stretches of the row."""
+    return [(i, net) for i, group in enumerate(nets)
+            for net in ((group,) if isinstance(group, str) else group)]
+
+
 def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
     """Place resistors left to right with bodies bottom-aligned, and wire their heads to tracks."""
     shapes = [Resistor(cells[u[0]]) for u in units]
@@ -276,9 +301,9 @@ def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
     bottom_y = y_poly + shapes[0].bottom[1] - shapes[0].poly[1]
     bottom_pitch, top_pitch = spread(1.4, len(bottom_nets)), spread(1.4, len(top_nets))
     bottom_tracks = {net: track(name + "_bottom", net, bottom_y + 0.3 + bottom_pitch * i)
-                     for i, net in enumerate(bottom_nets)}
+                     for i, net in levels(bottom_nets)}
     top_tracks = {}
-    for i, net in enumerate(top_nets):
+    for i, net in levels(top_nets):
         head = min(s.top[1] - s.poly[1] for s, u in zip(shapes, units) if u[2] == net)
         top_tracks[net] = track(name + "_top", net, y_poly + head + 0.3 + top_pitch * i)
     fill = {"rpm": [], "psdm": [], "npc": []}
@@ -346,17 +371,24 @@ def draw():
         ("rs_unit", "rs_middle_m", "vss"), ("rs_unit", "vss", "vss")],
         ["rs_middle_m", "rs_middle_r"], ["sdeg_m", "sdeg_r"])
     x_rs_right = -inner + res_width("rs_unit", 6)
-    y2 = mos_row("ms", 0, y1, [
-        ("ms_dummy", "vss", "vss", "vss"), ("ms_unit", "sdeg_m", "vbd", "inm"),
-        ("ms_unit", "sdeg_r", "vbd", "inr"), ("pre_unit", "spre", "vbd", "inr"),
-        ("ms_unit", "sdeg_r", "vbd", "inr"), ("ms_unit", "sdeg_m", "vbd", "inm"),
-        ("ms_dummy", "vss", "vss", "vss")], ["sdeg_m", "sdeg_r", "spre"], ["inm", "inr"], ["vbd"])
-    y3 = mos_row("mb", 0, y2, [
+
+    # Bias sinks in two rows of w=2 fingers, with the pre-offset sink in the middle of the lower one
+    y2 = mos_row("ms_low", 0, y1, [
+        ("ms_dummy", "vss", "vss", "vss"), ("ms5_unit", "sdeg_m", "vbd", "inm"),
+        ("ms5_unit", "sdeg_r", "vbd", "inr"), ("pre_unit", "spre", "vbd", "inr"),
+        ("ms5_unit", "sdeg_r", "vbd", "inr"), ("ms5_unit", "sdeg_m", "vbd", "inm"),
+        ("ms_dummy", "vss", "vss", "vss")], ["sdeg_m", "sdeg_r", "spre"], ["inm", "inr"], ["vbd"], gap=0.4)
+    y3 = mos_row("ms_high", 0, y2, [
+        ("ms_dummy", "vss", "vss", "vss"), ("ms6_unit", "sdeg_m", "vbd", "inm"),
+        ("ms6_unit", "sdeg_r", "vbd", "inr"), ("ms6_unit", "sdeg_r", "vbd", "inr"),
+        ("ms6_unit", "sdeg_m", "vbd", "inm"), ("ms_dummy", "vss", "vss", "vss")],
+        ["sdeg_m", "sdeg_r"], ["inm", "inr"], ["vbd"], gap=0.4)
+    y4 = mos_row("mb", 0, y3, [
         ("mb_dummy", "vss", "vss", "vss"), ("mb_unit", "bdeg_m", "inm", "boostm"),
         ("mb_unit", "bdeg_r", "inr", "boostr"), ("mb_unit", "bdeg_r", "inr", "boostr"),
         ("mb_unit", "bdeg_m", "inm", "boostm"), ("mb_dummy", "vss", "vss", "vss")],
         ["bdeg_m", "bdeg_r"], ["boostm", "boostr"], ["inm", "inr"])
-    y4 = mos_row("m1", 0, y3, [
+    y5 = mos_row("m1", 0, y4, [
         ("m1_dummy", "vss", "vss", "vss"), ("m1_unit", "inm", "cgatem", "rgcm"),
         ("m1_unit", "inr", "cgater", "rep"), ("m1_unit", "inr", "cgater", "rep"),
         ("m1_unit", "inm", "cgatem", "rgcm"), ("m1_dummy", "vss", "vss", "vss")],
@@ -364,102 +396,135 @@ def draw():
 
     # Resistor band: booster loads on the left, output loads under the booster source resistors on
     # the right, with the boost and output heads at the bottom next to the common-gate row
-    # The vdd track is the lowest in both bottom rows, so the booster loads' vdd runs straight on
-    # through the output loads to the supply trunk.
-    y_band_left = res_row("rb", -inner, y4, [
+    # The switch heads of RE share their track levels with the bdeg heads, on the left of the row.
+    y_band_left = res_row("rb", -inner, y5, [
         ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "rb_middle_m"),
-        ("rb_unit", "boostr", "rb_middle_r"), ("rb_unit", "vdd", "rb_middle_r"),
-        ("rb_unit", "vdd", "rb_middle_m"), ("rb_unit", "vss", "vss")],
-        ["vdd", "boostm", "boostr"], ["rb_middle_m", "rb_middle_r"])
+        ("rb_unit", "boostr", "rb_middle_r"), ("rb_unit", "vddb", "rb_middle_r"),
+        ("rb_unit", "vddb", "rb_middle_m"), ("rb_unit", "vss", "vss")],
+        ["vddb", "boostm", "boostr"], ["rb_middle_m", "rb_middle_r"])
     x_left_group = -inner + res_width("rb_unit", 6)
     x_right_group = inner - res_width("rd_unit", 6)
-    y_mid = res_row("rd", x_right_group, y4, [
-        ("rd_unit", "vss", "vss"), ("rd_unit", "vdd", "rd_middle_m"),
-        ("rd_unit", "vdd", "rd_middle_r"), ("rd_unit", "rep", "rd_middle_r"),
+    y_mid = res_row("rd", x_right_group, y5, [
+        ("rd_unit", "vss", "vss"), ("rd_unit", "vddl", "rd_middle_m"),
+        ("rd_unit", "vddl", "rd_middle_r"), ("rd_unit", "rep", "rd_middle_r"),
         ("rd_unit", "rgcm", "rd_middle_m"), ("rd_unit", "vss", "vss")],
-        ["vdd", "rgcm", "rep"], ["rd_middle_m", "rd_middle_r"])
+        ["vddl", "rgcm", "rep"], ["rd_middle_m", "rd_middle_r"])
     y_band_right = res_row("re", x_right_group, y_mid, [
-        ("re_unit", "vss", "vss"), ("re_unit", "vss", "re_middle_m"),
-        ("re_unit", "vss", "re_middle_r"), ("re_unit", "bdeg_r", "re_middle_r"),
+        ("re_unit", "vss", "vss"), ("re_unit", "bsw_m", "re_middle_m"),
+        ("re_unit", "bsw_r", "re_middle_r"), ("re_unit", "bdeg_r", "re_middle_r"),
         ("re_unit", "bdeg_m", "re_middle_m"), ("re_unit", "vss", "vss")],
-        ["bdeg_m", "bdeg_r"], ["re_middle_m", "re_middle_r"])
-    y5 = max(y_band_left, y_band_right)
+        [("bdeg_m", "bsw_m"), ("bdeg_r", "bsw_r")], ["re_middle_m", "re_middle_r"])
+    y6 = max(y_band_left, y_band_right)
+
+    # Booster switches and the power-down inverter over the band
+    y7 = mos_row("sw", 0, y6, [
+        ("sw_dummy", "vss", "vss", "vss"), ("sw_unit", "vss", "en", "bsw_m"),
+        ("sw_unit", "vss", "en", "bsw_r"), ("sw_unit", "vss", "en", "bsw_r"),
+        ("sw_unit", "vss", "en", "bsw_m"), ("sw_dummy", "vss", "vss", "vss"),
+        ("pdnn_unit", "vss", "pdn", "en")], [], ["bsw_m", "bsw_r", "en"], ["en", "pdn"])
+
+    # Clamps and the inverter's PMOS in an n-well between two n-taps on vdd
+    y_well = y7 + 1.1
+    y8 = mos_row("clamp", 0, y_well, [
+        ("clamp_dummy", "vdd", "vdd", "vdd"), ("clamp_unit", "vdd", "en", "inm"),
+        ("clamp_unit", "vdd", "en", "inr"), ("clamp_unit", "vdd", "en", "inr"),
+        ("clamp_unit", "vdd", "en", "inm"), ("clamp_dummy", "vdd", "vdd", "vdd"),
+        ("pdnp_unit", "vdd", "pdn", "en")], [], ["inm", "inr", "en"], ["en", "pdn"], rail="vdd")
+    for y in (y_well, y8):
+        tap(-half, half, y, implant="nsdm")
+    for x in (-half, half - 0.5):
+        rect("met1", x, y_well, x + 0.5, y8)
+    rect("nwell", -half - 0.2, y_well - TAP_HALF - 0.2, half + 0.2, y8 + TAP_HALF + 0.2)
+
+    # Substrate taps and rails of the input column
     tap(-half, x_rs_right + 0.82, y0)
-    for y in (y2, y3, y4, y5):
+    for y in (y2, y3, y4, y5, y6, y7):
         tap(-half, half, y)
-    for y in {y_mid, y_band_right} - {y5}:
+    for y in {y_mid, y_band_right} - {y6}:
         tap(x_right_group - 0.9, half, y)
-    if y_band_left != y5:
+    if y_band_left != y6:
         tap(-half, x_left_group + 0.9, y_band_left)
-    rails += [(-half, y0, y5), (half - 0.5, y1, y5), (x_rs_right + 0.32, y0, y1)]
+    rails += [(-half, y0, y7), (half - 0.5, y1, y7), (x_rs_right + 0.32, y0, y1)]
 
     # Pre-offset resistor upright beyond the left rail, its lower head on the spre track
-    lone_resistor("rpre_unit", -half - 2.9, tracks["ms", "spre"], -half + 0.25)
+    lone_resistor("rpre_unit", -half - 2.9, tracks["ms_low", "spre"], -half + 0.25)
 
-    # Column of the post-amplifier, its pair in a common-centroid quad
+    # Column of the post-amplifier, its tail in three rows and its pair in a common-centroid quad
     center = 28.5
     side = 9.9
-    z1 = mos_row("tail", center, y1, [
-        ("tail_dummy", "vss", "vss", "vss"), ("tail_unit", "vss", "vbn", "tail"),
-        ("tail_unit", "vss", "vbn", "tail"), ("tail_dummy", "vss", "vss", "vss")], [], ["tail"], ["vbn"])
-    z2 = mos_row("quad_a", center, z1, [
+    z = [y1]
+    for row, unit in (("tail_a", "tail7_unit"), ("tail_b", "tail7_unit"), ("tail_c", "tail6_unit")):
+        z.append(mos_row(row, center, z[-1], [
+            ("tail_dummy", "vss", "vss", "vss"), (unit, "vss", "vbn", "tail"),
+            (unit, "vss", "vbn", "tail"), ("tail_dummy", "vss", "vss", "vss")], [], ["tail"], ["vbn"]))
+    z.append(mos_row("quad_a", center, z[-1], [
         ("pair_dummy", "vss", "vss", "vss"), ("pair_unit", "tail", "rgcm", "outn"),
         ("pair_unit", "tail", "rep", "outp"), ("pair_dummy", "vss", "vss", "vss")],
-        ["tail"], ["outn", "outp"], ["rgcm", "rep"])
-    z3 = mos_row("quad_b", center, z2, [
+        ["tail"], ["outn", "outp"], ["rgcm", "rep"]))
+    z.append(mos_row("quad_b", center, z[-1], [
         ("pair_dummy", "vss", "vss", "vss"), ("pair_unit", "tail", "rep", "outp"),
         ("pair_unit", "tail", "rgcm", "outn"), ("pair_dummy", "vss", "vss", "vss")],
-        ["tail"], ["outn", "outp"], ["rgcm", "rep"])
-    z4 = res_row("rl", center - res_width("rl_unit", 4) / 2, z3, [
+        ["tail"], ["outn", "outp"], ["rgcm", "rep"]))
+    z.append(res_row("rl", center - res_width("rl_unit", 4) / 2, z[-1], [
         ("rl_unit", "vss", "vss"), ("rl_unit", "outn", "vdd"), ("rl_unit", "outp", "vdd"),
-        ("rl_unit", "vss", "vss")], ["outn", "outp"], ["vdd"])
+        ("rl_unit", "vss", "vss")], ["outn", "outp"], ["vdd"]))
 
     # Substrate taps and rails on vss
     tap(-half, center + side, y1)
-    for y in (z1, z2, z3, z4):
+    for y in z[1:]:
         tap(center - side, center + side, y)
-    rails += [(center - side, y1, z4), (center + side - 0.5, y1, z4)]
+    rails += [(center - side, y1, z[-1]), (center + side - 0.5, y1, z[-1])]
     for x, y_low, y_high in rails:
         rect("met1", x, y_low, x + 0.5, y_high)
     label("vss", "met1", -half + 0.25, y0)
 
     # Vertical wires inside the input column
-    trunk("sdeg_m", -5.0, [("rs_top", "sdeg_m"), ("ms", "sdeg_m")])
-    trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms", "sdeg_r")])
-    trunk("inr", 1.5, [("ms", "inr"), ("mb", "inr"), ("m1", "inr")])
+    trunk("sdeg_m", -5.0, [("rs_top", "sdeg_m"), ("ms_low", "sdeg_m"), ("ms_high", "sdeg_m")])
+    trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms_low", "sdeg_r"), ("ms_high", "sdeg_r")])
+    trunk("inr", 1.5, [("ms_low", "inr"), ("ms_high", "inr"), ("mb_gate", "inr"), ("m1", "inr"),
+                       ("clamp", "inr")])
     trunk("bdeg_m", 11.0, [("mb", "bdeg_m"), ("re_bottom", "bdeg_m")])
     trunk("bdeg_r", 10.0, [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
+    trunk("bsw_m", 3.9, [("re_bottom", "bsw_m"), ("sw", "bsw_m")])
+    trunk("bsw_r", 5.8, [("re_bottom", "bsw_r"), ("sw", "bsw_r")])
+    trunk("en", 8.5, [("sw", "en"), ("sw_gate", "en"), ("clamp", "en"), ("clamp_gate", "en")])
 
     # Loop-break ports over the booster loads, each pair side by side
-    pair_m, pair_r = tracks["m1", "cgatem"].y, tracks["m1", "cgater"].y
+    pair_m, pair_r = tracks["m1_gate", "cgatem"].y, tracks["m1_gate", "cgater"].y
     trunk("boostm", -9.0, [("mb", "boostm"), ("rb_bottom", "boostm")], pin=pair_m)
-    trunk("cgatem", -10.0, [("m1", "cgatem")], pin=pair_m)
+    trunk("cgatem", -10.0, [("m1_gate", "cgatem")], pin=pair_m)
     trunk("boostr", -7.0, [("mb", "boostr"), ("rb_bottom", "boostr")], pin=pair_r)
-    trunk("cgater", -6.0, [("m1", "cgater")], pin=pair_r)
+    trunk("cgater", -6.0, [("m1_gate", "cgater")], pin=pair_r)
 
-    # Input and bias ports on the left edge
-    trunk("inm", -14.0, [("ms", "inm"), ("mb", "inm"), ("m1", "inm")], pin=tracks["m1", "inm"].y)
-    wire = tracks["ms", "vbd"]
+    # Input, bias and supply ports on the left edge
+    trunk("inm", -14.0, [("ms_low", "inm"), ("ms_high", "inm"), ("mb_gate", "inm"), ("m1", "inm"),
+                         ("clamp", "inm")], pin=tracks["m1", "inm"].y)
+    trunk("vbd", -15.0, [("ms_low_gate", "vbd"), ("ms_high_gate", "vbd")], pin=tracks["ms_low_gate", "vbd"].y)
+    wire = tracks["rb_bottom", "vddb"]
     wire.reach(-15.0)
-    label("vbd", "met2", -15.0, wire.y)
+    label("vddb", "met2", -15.0, wire.y)
+    trunk("pdn", 9.5, [("sw_gate", "pdn"), ("clamp_gate", "pdn")], pin=tracks["clamp_gate", "pdn"].y)
 
-    # Stage outputs, supply and post-amplifier wiring
-    trunk("rgcm", 14.0, [("m1", "rgcm"), ("rd_bottom", "rgcm"), ("quad_a", "rgcm"), ("quad_b", "rgcm")],
-          pin=tracks["m1", "rgcm"].y)
-    trunk("rep", 17.6, [("m1", "rep"), ("rd_bottom", "rep"), ("quad_a", "rep"), ("quad_b", "rep")],
-          pin=tracks["m1", "rep"].y)
-    supply = tracks["rb_bottom", "vdd"]
-    assert supply.y == tracks["rd_bottom", "vdd"].y
-    supply.reach(15.8)
-    trunk("vdd", 15.8, [("rd_bottom", "vdd"), ("rl_top", "vdd")], pin=tracks["rl_top", "vdd"].y)
-    trunk("tail", center, [("tail", "tail"), ("quad_a", "tail"), ("quad_b", "tail")])
+    # Stage outputs, supplies and post-amplifier wiring
+    trunk("rgcm", 14.0, [("m1", "rgcm"), ("rd_bottom", "rgcm"), ("quad_a_gate", "rgcm"),
+                         ("quad_b_gate", "rgcm")], pin=tracks["m1", "rgcm"].y)
+    trunk("rep", 17.6, [("m1", "rep"), ("rd_bottom", "rep"), ("quad_a_gate", "rep"),
+                        ("quad_b_gate", "rep")], pin=tracks["m1", "rep"].y)
+    wire = tracks["rd_bottom", "vddl"]
+    wire.reach(15.0)
+    label("vddl", "met2", 15.0, wire.y)
+    supply = track("well", "vdd", y_well)
+    via1(half - 0.25, y_well)
+    supply.reach(half - 0.25)
+    trunk("vdd", 15.8, [("rl_top", "vdd"), ("well", "vdd")], pin=tracks["rl_top", "vdd"].y)
+    trunk("tail", center, [("tail_a", "tail"), ("tail_b", "tail"), ("tail_c", "tail"), ("quad_a", "tail"),
+                           ("quad_b", "tail")])
     trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
           pin=tracks["rl_bottom", "outn"].y)
     trunk("outp", center + side + 2.0, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
           pin=tracks["rl_bottom", "outp"].y)
-    wire = tracks["tail", "vbn"]
-    wire.reach(center + side + 3.0)
-    label("vbn", "met2", center + side + 3.0, wire.y)
+    trunk("vbn", center + side + 3.0, [("tail_a_gate", "vbn"), ("tail_b_gate", "vbn"),
+                                        ("tail_c_gate", "vbn")], pin=tracks["tail_a_gate", "vbn"].y)
 
     draw_tracks()
 
