@@ -12,8 +12,8 @@ xmpdnn en pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpdnp en pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main and replica input stages
-xmain inm rgcm boostm cgatem vbd en vddl vddb vdd vss tia_rgc
-xreplica inr rep boostr cgater vbd en vddl vddb vdd vss tia_rgc
+xmain inm rgcm boostm cgatem vbd en en vddl vddb vdd vss tia_rgc
+xreplica inr rep boostr cgater vbd en en vddl vddb vdd vss tia_rgc
 
 * replica pre-offset sink, about 34 uA
 * Three fingers of the vbd reference's own w=2 finger. Its resistor is not scaled with the vbd reference,

@@ -1,6 +1,6 @@
 * Liftia regulated-cascode input stage
 
-.subckt tia_rgc in out boost cgate vbd en vddl vddb vdd vss
+.subckt tia_rgc in out boost cgate vbd switch clamp vddl vddb vdd vss
 
 * common-gate device
 * gm/ID 19 at 6 uA/um, fT 11 GHz; its 55 fF of gate load puts the booster drain pole near 0.7 GHz with RB
@@ -21,7 +21,7 @@ xre2 re_middle bsw vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 
 * power-down switch in the booster's source leg
 * 10/0.15 is at most 60 ohm at ss_cold, under a twentieth of RE, so the booster gain moves by under 5 %
-xmsw bsw en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmsw bsw switch vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, 0.4 V at 250 uA
 * halves of 2.27 um stand for the single 5.75 um load, shortened for the second pair of heads
@@ -38,5 +38,5 @@ xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 * power-down clamp to vdd
 * With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent:
 * under 0.2 V at 1 mA at ss 1.71 V, and about 8 fF on the input when off.
-xmclamp in en vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmclamp in clamp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tia_rgc

@@ -40,11 +40,10 @@ MOS = {
     "clamp_dummy": ("pfet_01v8", 2, 0.15, 2),
     "pdnn_unit": ("nfet_01v8", 1, 0.15, 1),
     "pdnp_unit": ("pfet_01v8", 2, 0.15, 1),
-    "pair_unit": ("nfet_01v8", 5, 0.15, 4),
-    "pair_dummy": ("nfet_01v8", 5, 0.15, 2),
-    "tail7_unit": ("nfet_01v8", 2, 0.5, 7),
-    "tail6_unit": ("nfet_01v8", 2, 0.5, 6),
-    "tail_dummy": ("nfet_01v8", 2, 0.5, 1),
+    "pair_unit": ("nfet_01v8_lvt", 5, 0.15, 4),
+    "pair_dummy": ("nfet_01v8_lvt", 5, 0.15, 2),
+    "tail_unit": ("nfet_01v8", 4, 1, 4),
+    "tail_dummy": ("nfet_01v8", 4, 1, 1),
 }
 # rs, rb, re and rd units are the series halves of tia_rgc, while rpre and rl are whole
 RES = {
@@ -449,14 +448,15 @@ def draw():
     # Pre-offset resistor upright beyond the left rail, its lower head on the spre track
     lone_resistor("rpre_unit", -half - 2.9, tracks["ms_low", "spre"], -half + 0.25)
 
-    # Column of the post-amplifier, its tail in three rows and its pair in a common-centroid quad
+    # Column of the post-amplifier, its tail in five rows and its pair in a common-centroid quad
     center = 28.5
     side = 9.9
     z = [y1]
-    for row, unit in (("tail_a", "tail7_unit"), ("tail_b", "tail7_unit"), ("tail_c", "tail6_unit")):
+    tail_rows = ("tail_a", "tail_b", "tail_c", "tail_d", "tail_e")
+    for row in tail_rows:
         z.append(mos_row(row, center, z[-1], [
-            ("tail_dummy", "vss", "vss", "vss"), (unit, "vss", "vbn", "tail"),
-            (unit, "vss", "vbn", "tail"), ("tail_dummy", "vss", "vss", "vss")], [], ["tail"], ["vbn"]))
+            ("tail_dummy", "vss", "vss", "vss"), ("tail_unit", "vss", "vbn", "tail"),
+            ("tail_unit", "vss", "vbn", "tail"), ("tail_dummy", "vss", "vss", "vss")], [], ["tail"], ["vbn"]))
     z.append(mos_row("quad_a", center, z[-1], [
         ("pair_dummy", "vss", "vss", "vss"), ("pair_unit", "tail", "rgcm", "outn"),
         ("pair_unit", "tail", "rep", "outp"), ("pair_dummy", "vss", "vss", "vss")],
@@ -517,14 +517,13 @@ def draw():
     via1(half - 0.25, y_well)
     supply.reach(half - 0.25)
     trunk("vdd", 15.8, [("rl_top", "vdd"), ("well", "vdd")], pin=tracks["rl_top", "vdd"].y)
-    trunk("tail", center, [("tail_a", "tail"), ("tail_b", "tail"), ("tail_c", "tail"), ("quad_a", "tail"),
-                           ("quad_b", "tail")])
+    trunk("tail", center, [(row, "tail") for row in tail_rows] + [("quad_a", "tail"), ("quad_b", "tail")])
     trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
           pin=tracks["rl_bottom", "outn"].y)
     trunk("outp", center + side + 2.0, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
           pin=tracks["rl_bottom", "outp"].y)
-    trunk("vbn", center + side + 3.0, [("tail_a_gate", "vbn"), ("tail_b_gate", "vbn"),
-                                        ("tail_c_gate", "vbn")], pin=tracks["tail_a_gate", "vbn"].y)
+    trunk("vbn", center + side + 3.0, [(row + "_gate", "vbn") for row in tail_rows],
+          pin=tracks["tail_a_gate", "vbn"].y)
 
     draw_tracks()
 
