@@ -20,7 +20,7 @@ xre1 bdeg re_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xre2 re_middle bsw vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 
 * power-down switch in the booster's source leg
-* 10/0.15 is at most 60 ohm at ss_cold, under a twentieth of RE, so the booster gain moves by under 5 %
+* 10/0.15 is 42 to 101 ohm over the corners, at most 6 % of RE, so the booster gain moves by about 5 %
 xmsw bsw switch vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, 0.4 V at 250 uA

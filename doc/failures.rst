@@ -185,3 +185,46 @@ The raw-file cases of the model's tests matched the ``*.raw`` line of .gitignore
 had none of them and four tests failed. The cut-short and garbled cases are hand-cut text in ngspice's
 ASCII raw format, so they are kept as tests/cases/raw/*.txt, and no raw file is committed. The good
 single-pole file is written by the test with ngspice from tests/cases/raw/pole.sp.
+
+Supply gain at the top of the band and near 1.2 GHz
+---------------------------------------------------
+With every load on vdd, the gain from vdd to the differential output was -7 dB at 100 MHz (ss_cold, 5 uA) and
++8 to +11 dB near 1.2 GHz. A bench that gave each group of loads its own supply source showed two causes at
+ss_cold. The main booster's load alone gave -10.4 dB at 89 MHz and +8.2 dB at 1.18 GHz: vdd reaches cgate
+through RB, and M1 passes the main input's swing on 250 fF into RD, while the replica input has almost no
+capacitance. Near 1.2 GHz the main load RD and the replica filter also parted: rgcm stops following vdd above
+the pole of RD with the capacitance on rgcm, while Cf holds rep on vdd. A 500 ohm and 20 pF filter on the
+booster loads alone left -17.8 dB in the band and +5.4 dB at 1.5 GHz. The loads RD and the replica filter now
+share a rail of their own (vddl, 150 ohm and 40 pF), and the booster loads a second rail filtered from it
+(vddb, 500 ohm and 20 pF), alike for main and replica, in the new block tia_filter. The worst figures are
+now about -21 dB in the band and -9.5 dB above it.
+
+Offset-loop supply path at 2.5 MHz
+----------------------------------
+Building the OTA's output-load bias from a whole vbn finger (w=4 l=1) doubled the current of its second
+stage, and the supply gain at 200 uA rose to -19.8 dB at 2.5 MHz (ss_hot), over the row's -20 dB. A bench
+with separate supplies showed the OTA's own supply reaching sg 8 dB more than before. The bias is now half a
+finger's W/L (w=2 l=1, about 5 uA), which restored -23 dB. This copy is not a ratio, so it is the one vbn
+copy that is not built of whole fingers.
+
+Post-amplifier tail short at ss_cold
+------------------------------------
+The filtered load rail drops 0.1 V, so the RGC outputs and with them the post-amplifier's tail node fell,
+to 0.37 V at ss_cold. The tail, forty w=2 l=0.5 fingers, then copied the vbn reference 7.3 % low. Longer
+fingers (w=4 l=1) left 5.7 %. The post-amplifier pair became nfet_01v8_lvt, which lifts the tail node to
+0.45 V at ss_cold, and the tail is now within 3.5 % of its ratio at every corner.
+
+Wide mirror copies
+------------------
+A single wide device copies a narrow reference high, because the kit applies its narrow-width shift and its
+corner shifts per instance. In the finger test of the rgc bench, thirty vbn fingers written as one w=120
+device carried 1.06 to 1.13 times thirty fingers, written with nf=30 they carried 0.98 to 1.02 times (exact
+at tt only), and written with m=30 they carried exactly thirty times. Every ratio copy is now written with m
+on the kit device, and the drawn fingers of tia_core extract as separate devices of the same size.
+
+Monitor copy out of saturation
+------------------------------
+With the monitor cascodes' gates on vbnc, the copy's drain sat at 0.28 to 0.45 V, below the 0.42 V that a
+sink finger needs at 23 uA, and imon read 11 to 16 % low at 200 uA. The cascodes now take the replica's
+common-gate bias, which stands one M1 Vgs above the replica input. At a similar current density the copies'
+drains sit at the level of pd (0.64 to 0.71 V), and the error is under 2 % at every corner.

@@ -17,14 +17,16 @@ END = ".. end of generated table\n"
 
 # Figures shown for each bench, shortest block benches first
 SHOWN = {
-    "rgc": ["ratio_main", "input_v", "drop_rb_v", "output_v", "buffer_cm_v", "frgc_mhz"],
+    "rgc": ["ratio_main", "copy_error_pct", "input_v", "drop_rb_v", "output_v", "buffer_cm_v", "frgc_mhz"],
     "postamp": ["gain_db", "bw_mhz", "output_cm_v"],
     "buffer": ["gain_db", "bw_mhz", "output_cm_v"],
     "ota": ["gain_db", "fu_hz", "pm_deg"],
     "ac": ["zt_dbohm", "bw_mhz", "f_low_mhz", "peaking_db"],
     "stb_boost": ["pm_deg"],
     "stb_offset": ["pm_deg", "return_min"],
-    "psrr": ["supply_gain_db"],
+    "psrr": ["supply_gain_db", "supply_gain_hf_db"],
+    "pdn": ["pdn_current_ua", "pdn_pd_level_mv", "wake_time_us"],
+    "imon": ["imon_error_pct", "imon_off_ua"],
     "noise": ["in_rms_na"],
     "prbs": ["dj_pp_ps", "bit_errors"],
 }

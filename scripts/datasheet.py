@@ -28,6 +28,9 @@ PLOTS = {
                            "the model (dashed).",
     "datasheet_ber.png": "Bit error ratio against OMA, and the bathtub, at the corner with the largest OMA at BER "
                          "1e-12, from the model.",
+    "datasheet_supply.png": "Gain from vdd to the differential output at 200 uA average, one curve a corner.",
+    "datasheet_monitor.png": "Monitor current against the average photocurrent (5 to 200 uA) and its error against "
+                             "a tenth of it, one curve a corner.",
 }
 
 # Figures of the model bench, with their labels and units

@@ -12,6 +12,17 @@ import corners as corner_table
 ROOT = corner_table.ROOT
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 LIMIT_V = 0.05
+
+# Devices meant to work out of saturation, by instance name, listed apart from the rest
+TRIODE = {
+    "xmsw": "booster power-down switch",
+    "xmclamp": "power-down clamp",
+    "xcl": "MOS capacitor",
+    "xcb": "MOS capacitor",
+    "xmpdn": "power-down inverter",
+    "xminv": "power-down inverter",
+    "xmoff": "power-down pull",
+}
 BLOCKS = ("tia_bias", "tia_core", "tia_filter", "tia_buffer", "tia_offset", "la_input")
 
 
@@ -108,10 +119,12 @@ def main():
             print(f"{'device':58s} {'id uA':>8s} {'gm/id':>6s} {'vds':>7s} {'vdsat':>7s} {'margin':>7s}")
             for margin, path, bias, conducting in rows:
                 device = path[2:].rsplit(".m", 1)[0]
-                flag = " SHORT" if conducting and margin < LIMIT_V else ""
+                role = next((reason for prefix, reason in TRIODE.items()
+                             if device.rsplit(".", 1)[-1].startswith(prefix)), None)
+                flag = f" ({role})" if role else " SHORT" if conducting and margin < LIMIT_V else ""
                 gm_id = bias["gm"] / abs(bias["id"]) if bias["id"] else 0.0
                 print(f"{device:58s} {abs(bias['id']) * 1e6:8.1f} {gm_id:6.1f} {bias['vds']:7.3f} {bias['vdsat']:7.3f} {margin * 1e3:6.0f}m{flag}")
-                if flag:
+                if flag == " SHORT":
                     short.append(f"{tag} {device} {margin * 1e3:.0f} mV")
     print(f"headroom: {len(short)} device(s) under {LIMIT_V * 1e3:.0f} mV")
     for line in short:

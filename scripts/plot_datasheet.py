@@ -89,15 +89,20 @@ def finish(figure, footnote):
     return figure
 
 
+def differential(spec, bench, corner):
+    """Frequency and differential output of one ac run at 200 uA."""
+    path = spec / bench / f"{corner}_{ZT_RUN}" / f"{bench}.raw"
+    try:
+        frequency, traces = raw.read(path, ["v(outp)", "v(outn)"], plot="AC Analysis")
+    except raw.RawError as error:
+        raise PlotError(str(error)) from error
+    return frequency, traces["v(outp)"] - traces["v(outn)"]
+
+
 def transimpedance(spec, footnote):
     figure, axes = plt.subplots(figsize=(6.4, 3.8))
     for index, corner in enumerate(CORNERS):
-        path = spec / "ac" / f"{corner}_{ZT_RUN}" / "ac.raw"
-        try:
-            frequency, traces = raw.read(path, ["v(outp)", "v(outn)"], plot="AC Analysis")
-        except raw.RawError as error:
-            raise PlotError(str(error)) from error
-        response = traces["v(outp)"] - traces["v(outn)"]
+        frequency, response = differential(spec, "ac", corner)
         axes.semilogx(frequency, 20 * np.log10(np.abs(response)), color=f"C{index}", label=corner)
         record = model_record(spec, corner)
         model_frequency, model_zt = series(record, "frequency_hz", "zt_model_ohm", where=f"model.json of {corner}")
@@ -190,6 +195,47 @@ def error_ratio(spec, footnote):
     return "datasheet_ber.png", finish(figure, footnote)
 
 
+def supply_gain(spec, footnote):
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    for index, corner in enumerate(CORNERS):
+        frequency, response = differential(spec, "psrr", corner)
+        gain = np.abs(response)
+        axes.semilogx(frequency, 20 * np.log10(np.maximum(gain, FLOOR)), color=f"C{index}", label=corner)
+
+    # mark the two bands that the supply rows judge
+    axes.hlines(-20, 1e5, 1e8, color="0.4", linestyle=":", linewidth=1)
+    axes.hlines(0, 1e8, 2e9, color="0.4", linestyle=":", linewidth=1)
+    axes.set_xlim(1e4, 3e9)
+    frequency_axes(axes, "vdd to outp - outn (dB)", "Supply gain, iavg 200 uA (dotted: the rows' bounds)")
+    return "datasheet_supply.png", finish(figure, footnote)
+
+
+def monitor(spec, footnote):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.4))
+    for index, corner in enumerate(CORNERS):
+        path = spec / "imon" / f"{corner}_iavg_5e-05" / "imon.raw"
+        try:
+            photocurrent, traces = raw.read(path, ["i(vimon)"], plot="DC transfer characteristic")
+        except raw.RawError as error:
+            raise PlotError(str(error)) from error
+        photocurrent = np.real(photocurrent)
+        monitor_current = -np.real(traces["i(vimon)"])
+        if np.any(photocurrent <= 0):
+            raise PlotError(f"{path} sweeps a photocurrent that is not positive")
+        left.plot(photocurrent * 1e6, monitor_current * 1e6, color=f"C{index}", label=corner)
+        right.plot(photocurrent * 1e6, (monitor_current / (photocurrent / 10) - 1) * 100, color=f"C{index}",
+                   label=corner)
+    left.set_xlabel("average photocurrent (uA)")
+    left.set_ylabel("imon (uA)")
+    left.grid(True, alpha=0.3)
+    left.legend(fontsize=7)
+    right.set_xlabel("average photocurrent (uA)")
+    right.set_ylabel("imon against iavg/10 (%)")
+    right.grid(True, alpha=0.3)
+    figure.suptitle("Average-current monitor, pin at 0.9 V", fontsize=10)
+    return "datasheet_monitor.png", finish(figure, footnote)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run_root", type=Path, help="folder holding liftia, core and crossings of one signoff run")
@@ -205,7 +251,7 @@ def main():
 
     try:
         figures = []
-        for draw in (transimpedance, eye, noise, error_ratio):
+        for draw in (transimpedance, eye, noise, error_ratio, supply_gain, monitor):
             print(f"plot_datasheet: drawing {draw.__name__.replace('_', ' ')}", flush=True)
             figures.append(draw(spec, footnote))
     except (PlotError, EyeError, MeasureError, sim.SimError) as error:

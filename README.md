@@ -1,6 +1,6 @@
 # Liftia
 
-Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reach optical receiver in SKY130. The photodiode drives a regulated-cascode input stage, in which a common-source booster with a res_high_po load drives the gate of the common-gate device and multiplies its gm, so the input pole stays high against the 250 fF of the photodiode and its pad. A replica input stage with no photocurrent sets the reference level. A resistively loaded post-amplifier takes both stage outputs, and two source followers drive the input pair of the limiting amplifier that follows. An offset loop integrates the buffered output and sinks the average photocurrent at the main input. Every bias current is mirrored from a 10 uA bench current.
+Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reach optical receiver in SKY130. The photodiode drives a regulated-cascode input stage, in which a common-source booster with a res_high_po load drives the gate of the common-gate device and multiplies its gm, so the input pole stays high against the 250 fF of the photodiode and its pad. A replica input stage with no photocurrent sets the reference level. A resistively loaded post-amplifier takes both stage outputs, and two source followers drive the input pair of the limiting amplifier that follows. An offset loop integrates the buffered output and sinks the average photocurrent at the main input. Every bias current is mirrored from a 10 uA bench current. A pin powers the IP down, and a monitor pin sinks a tenth of the average photocurrent. The loads of both input stages hang on filtered rails, so a supply ripple reaches them alike.
 
 The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the bring-up levels and every figure at every corner.
 
@@ -18,10 +18,11 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
 |---|---|---|
 | tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
-| tia_core | cells/tia_core.spice | main and replica tia_rgc, the replica's pre-offset sink (about 34 uA), tia_postamp; drawn |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the replica's pre-offset sink (about 34 uA), tia_postamp, a power-down inverter; drawn |
+| tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor |
 | tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
-| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink |
-| tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters |
+| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the average-current monitor, power-down |
+| tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters, power-down |
 | la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load |
 | liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia) |
 
@@ -29,7 +30,9 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
 |---|---|---|
 | pd | in | photodiode anode, photocurrent flows into the pin |
 | outp, outn | out | differential output into the limiting amplifier, outp rises with light |
+| imon | out | average-current monitor, sinks iavg/10 from a pin held at 0.9 to 1.5 V |
 | ibias | in | 10 uA bench current into a self-biased NMOS cascode; the pin sits at 1.0 to 1.14 V |
+| pdn | in | 1.8 V CMOS, high powers the IP down |
 | vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
 ## Results
@@ -132,13 +135,13 @@ You need the `signoff` command, the project's sign-off tool, installed on this m
 | `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml, signoff/core.toml and signoff/crossings.toml, then the pending list |
 | `make layout` | draws tia_core into build/gds/tia_core.gds (needs Magic and gdstk) |
 | `make layout-plot` | draws the layout and its picture doc/img/layout_tia_core.png |
-| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot (`make headroom-crossings` at the crossings) |
+| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot, with the switches, clamps, inverters and MOS capacitors marked by their role (`make headroom-crossings` at the crossings) |
 | `make crossings` | runs the block and whole-circuit benches at the crossings and writes their table into doc/crossings.rst |
 | `make junction` | compares the followers' estimated p-well junction with the kit's diode in the ac bench at every corner and crossing |
 | `make datasheet RUN="..."` | writes the tables of doc/datasheet.rst and the results above, and the datasheet's plots in doc/img, from the sign-off run under build/signoff (or `RUN_ROOT`); `RUN` names that run |
 | `make tables` | builds the gm/ID and fT tables in build/tables and their plots in doc/img |
 
-CI installs the Python packages of requirements.txt (numpy, scipy, matplotlib, spicelib, control, gdstk, pytest) into build/venv. Run `make layout` with that environment on your PATH. Raw files are read through model/raw.py with spicelib's RawRead, a maintained reader of ngspice raw files.
+Every make target that runs Python first makes build/venv from requirements.txt (numpy, scipy, matplotlib, spicelib, control, gdstk, pytest), again whenever requirements.txt is newer, and puts it first on the PATH of its own steps and of signoff's scripts. `make` and `make test` therefore work on a fresh clone with nothing installed but the tools above and `python3`. .ci/run checks those tools and calls `make test`. Raw files are read through model/raw.py with spicelib's RawRead, a maintained reader of ngspice raw files.
 
 ## Files
 
