@@ -74,54 +74,58 @@ xcc cz ctl sky130_fd_pr__cap_mim_m3_1 w=114 l=113
 xcf sg vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * sink the average input current
-* ten separate w=3 fingers, so that the monitor's one-finger copy is judged against each draw
-* 7.7 uA/um at 230 uA holds Vdsat to 0.19 V at ss 85 C
-xmsink0 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink1 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink2 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink3 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink4 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink5 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink6 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink7 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink8 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmsink9 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 0.99 kohm drops 0.23 V at 230 uA, which leaves 78 mV above saturation with the drain at 0.50 V
-xrsink ssink vss vss sky130_fd_pr__res_high_po_1p41 l=3.1
+* ten separate fingers, so that the monitor's one-finger copy is judged against each draw
+* 3.8 uA/um at 230 uA with L = 1, the area that keeps the copy's mismatch under 1 %
+xmsink0 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink1 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink2 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink3 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink4 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink5 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink6 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink7 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink8 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsink9 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 0.99 kohm drops 0.23 V at 230 uA. A 5.73 um wide resistor keeps the heads' mismatch, which the copy
+* would see, to a quarter of a 1.41 um one.
+xrsink ssink vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 
 * monitor: a tenth of the loop sink
 * One finger of the sink over ten series copies of its resistor, heads included, so the ratio holds at
 * every corner.
-xmcopy xcopy sg scopy vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrcopy0 scopy rcopy1 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy1 rcopy1 rcopy2 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy2 rcopy2 rcopy3 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy3 rcopy3 rcopy4 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy4 rcopy4 rcopy5 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy5 rcopy5 rcopy6 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy6 rcopy6 rcopy7 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy7 rcopy7 rcopy8 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy8 rcopy8 rcopy9 vss sky130_fd_pr__res_high_po_1p41 l=3.1
-xrcopy9 rcopy9 vss vss sky130_fd_pr__res_high_po_1p41 l=3.1
+xmcopy xcopy sg scopy vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrcopy0 scopy rcopy1 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy1 rcopy1 rcopy2 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy2 rcopy2 rcopy3 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy3 rcopy3 rcopy4 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy4 rcopy4 rcopy5 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy5 rcopy5 rcopy6 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy6 rcopy6 rcopy7 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy7 rcopy7 rcopy8 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy8 rcopy8 rcopy9 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrcopy9 rcopy9 vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 
 * monitor: a tenth of the replica's pre-offset balance
-* An exact copy of the pre-offset sink in tia_core, its current divided by ten in a PMOS mirror and
-* taken from the copy's drain node xcopy
-xmprec pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* An exact copy of the pre-offset sink in tia_core, finger by finger, its current divided by ten in a PMOS
+* mirror and taken from the copy's drain node xcopy
+xmprec0 pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmprec1 pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmprec2 pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrprec sprec vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 xmprecc pdiode vcas pdiode_c vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold
-xmpdiv0 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv1 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv2 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv3 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv4 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv5 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv6 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv7 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv8 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpdiv9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmpout xcopy pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold, and 32 um2 a
+* finger keeps the divider's mismatch near 1 % of the monitor current at 50 uA
+xmpdiv0 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv1 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv2 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv3 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv4 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv5 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv6 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv7 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv8 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpdiv9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpout xcopy pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * monitor cascode into the pin
 * Both cascodes take the replica's common-gate bias (vcas) and run near its current density, so xcopy
