@@ -87,7 +87,7 @@ The two plots come from `make plots` at commit 915d60b.
 
 tia_core is drawn by scripts/layout_tia_core.py. The MOS and res_high_po cells come from the kit's Magic generators, which the script runs into build/layout. It then places the cells and draws every wire, via, tap strip and port label with gdstk, and writes build/gds/tia_core.gds. Neither file is committed.
 
-The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, two rows of the bias sinks MS, the boosters MB, the common-gate devices M1, a band of resistors (RB on the left, RD under RE on the right), the booster power-down switches xmsw and the power-down clamps xmclamp. The RS row is wider than the column and runs on under the post-amplifier. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks, the pre-offset sink xmpre and the post-amplifier tail xmt are drawn in fingers of w=2 um, the width of their references' finger. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column holds the tail in three rows of two units (seven fingers a unit in the lower two rows, six in the third), the input pair as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the loads.
+The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, two rows of the bias sinks MS, the boosters MB, the common-gate devices M1, a band of resistors (RB on the left, RD under RE on the right), the booster power-down switches xmsw and the power-down clamps xmclamp. The RS row is wider than the column and runs on under the post-amplifier. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the loads.
 
 The power-down inverter sits at the right end of the top two rows, its NMOS beside the switches and its PMOS beside the clamps. Its output en runs on one met3 wire to the gate tracks of both rows, and its input is the pin pdn. The clamp row and the inverter's PMOS lie in one n-well between two n-tap strips on vdd, which met1 rails join at both ends and a met3 wire joins to the vdd pin.
 
@@ -106,7 +106,7 @@ The heads have no temperature coefficient in the kit's model, so a pair matches 
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. A unit with fingers under 3 um wide has room for its drain tracks only, so its source stripes run down to tracks under the diffusion. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-In the CI run at commit 1b075cd, on the drawing before the power-down devices, `signoff run signoff/core.toml` passed drc (Magic and the kit's KLayout deck), lvs (29 devices and 13 ports), pex, the locked bandwidth row (942.7 MHz at ss_hot, at least 500 MHz) and the dummy-gate fault, and the extraction added 167 fF of wiring capacitance. The drawn area with the power-down devices and the w=2 fingers is 3684.2 um2 (58.4 x 63.1 um) in `signoff run signoff/core.toml` at commit b1f37a3. Against the schematic the extraction costs about 13 % of bandwidth at tt (1115 against 1286 MHz in single `signoff sim` runs of the ac bench at adcf6c4, with and without `--schematic`), mostly on rgcm and rep.
+The drawn area, the wiring capacitance and the results of drc, lvs and pex are in the datasheet's Drawn core section, from the run that it names. Against the schematic the extraction costs about 14 % of bandwidth at tt (1067 against 1239 MHz in single `signoff sim` runs of the ac bench at b1f37a3, with and without `--schematic`), mostly on rgcm and rep.
 
 ![tia_core layout](doc/img/layout_tia_core.png)
 
