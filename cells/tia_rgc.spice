@@ -36,7 +36,7 @@ xrs1 sdeg rs_middle vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 
 * power-down clamp to vdd
-* With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent:
-* under 0.2 V at 1 mA at ss 1.71 V, and about 8 fF on the input when off.
+* With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent, about
+* 230 ohm at ss 1.71 V (46 mV at 200 uA). It adds about 8 fF to the input when off.
 xmclamp in clamp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 .ends tia_rgc
