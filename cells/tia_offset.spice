@@ -113,8 +113,8 @@ xmprec1 pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 xmprec2 pdiode_c vbd sprec vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrprec sprec vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 xmprecc pdiode vcas pdiode_c vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold, and 32 um2 a
-* finger keeps the divider's mismatch near 1 % of the monitor current at 50 uA
+* lvt at 3.4 uA a finger keeps pdiode near 1.0 V, above the cascode's saturation at ss_cold. 32 um2 a
+* finger halves the divider's mismatch against 8 um2, to about 2.5 % of the monitor current at 50 uA.
 xmpdiv0 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiv1 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpdiv2 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
