@@ -52,8 +52,8 @@ xmpd2 pdg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.5
 xmpdgc vbdraw vpc pdg vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * distributed NMOS reference, 20 uA
-* gm/ID 12.7 at 2.5 uA/um. Every vbn mirror is built of this w=4 l=1 finger, 10 uA each, so that the
-* ratios hold at every corner. L = 1 keeps the post-amplifier tail, whose drain sits 0.35 V below this
+* gm/ID 12.8 at 2.5 uA/um. Every vbn mirror is built of this w=4 l=1 finger, 10 uA each, so that the
+* ratios hold at every corner. L = 1 keeps the post-amplifier tail, whose drain sits 0.32 V below this
 * diode's at ss_cold, within 4 % of its ratio.
 xmvbn vbnraw vbnraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -62,7 +62,7 @@ xmvbn vbnraw vbnraw vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 
 xmvbnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * degenerated reference for the degenerated sinks, 20 uA
-* gm/ID 12.8 at 5 uA/um. 8.6 kohm drops 0.17 V, the same drop as every sink it feeds at its own current.
+* gm/ID 12.5 at 5 uA/um. 8.6 kohm drops 0.17 V, the same drop as every sink it feeds at its own current.
 xmvbd vbdraw vbdraw vdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrdeg vdeg vss vss sky130_fd_pr__res_high_po_1p41 l=36
 

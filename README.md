@@ -18,7 +18,7 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
 |---|---|---|
 | tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
-| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the replica's pre-offset sink (about 34 uA), tia_postamp, a power-down inverter; drawn |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the replica's pre-offset sink (about 33 uA), tia_postamp, a power-down inverter; drawn |
 | tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor |
 | tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
 | tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the average-current monitor, power-down |
