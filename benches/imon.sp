@@ -17,11 +17,10 @@ iphoto 0 phj dc {iavg}
 op
 let imon_ua = -i(vimon) * 1e6
 let imon_ideal_ua = iavg_ideal * 1e5
-let imon_spread_pct = (imon_ua / imon_ideal_ua - 1) * 100
-let imon_error_pct = abs(imon_spread_pct)
+let imon_error_pct = abs(imon_ua / imon_ideal_ua - 1) * 100
 let xcopy_v = v(xdut.xopen.xoffset.xcopy)
 let pd_v = v(pd)
-print imon_ua imon_error_pct imon_spread_pct xcopy_v pd_v
+print imon_ua imon_error_pct xcopy_v pd_v
 
 * and at the top
 alter vimon dc=1.5

@@ -12,14 +12,17 @@ vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
 vddload vddload 0 {vdd}
 
-* the core's own vdd carries only the post-amplifier's loads, and the followers' vdd only the followers
+* the followers' vdd carries only the followers, and the core's vdd the post-amplifier's loads and the clamp latch
 vddcore vddcore 0 {vdd}
 vddbuf vddbuf 0 {vdd}
 
 * core with the replica filter, the followers and the load as its next stages
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 xfilter vdd vddl vddb 0 tia_filter
-xcore pd boostm boostm boostr boostr rgcm rep postp postn vbn vbd pdn vddl vddb vddcore 0 tia_core
+xcore pd boostm boostm boostr boostr rgcm rep postp postn sg vbn vbd pdn vddl vddb vddcore 0 tia_core
+
+* loop-sink gate for the clamp latch alone, well above its floor, so the main input's clamp is released
+vsg sg 0 1.0
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vddbuf 0 tia_buffer
 
@@ -47,6 +50,8 @@ icalpre 0 calpre 10u
 xcalpre calpre 0 0 sky130_fd_pr__res_high_po w=1.41 l=20
 icalref 0 calref 10u
 xcalref calref 0 0 sky130_fd_pr__res_high_po w=1.41 l=36
+icalload 0 calload 200u
+xcalload calload 0 0 sky130_fd_pr__res_high_po w=1.41 l=1.85
 
 .control
 op
@@ -68,7 +73,7 @@ print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
 
 * mirror copies against their design ratios to the bench current
 let reference_vbn_ua = @m.xbias.xmvbn.msky130_fd_pr__nfet_01v8[id] * 1e6
-let tail_ua = -i(vddcore) * 1e6
+let tail_ua = (2 * v(vddcore) - v(postp) - v(postn)) / (v(calload) / 200u) * 1e6
 let follower_ua = -i(vddbuf) / 2 * 1e6
 let error_reference = abs(reference_vbn_ua / (2 * ibench_ua) - 1)
 let error_tail = abs(tail_ua / (40 * ibench_ua) - 1)

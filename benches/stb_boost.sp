@@ -19,7 +19,7 @@ vprobereplica cgater boostr dc 0 ac {vreplica}
 iprobereplica 0 boostr dc 0 ac {ireplica}
 
 .control
-* main loop, voltage then current injection
+* main loop, voltage then current injection, with its gain at 2 MHz where it is flat
 alterparam vmain=1
 reset
 ac dec 40 1meg 100g
@@ -35,7 +35,8 @@ let phase = cph(loop) * 180 / pi
 meas ac fcross when gain=1 fall=1
 meas ac phcross find phase at=fcross
 let pm_deg = 180 + phcross
-print pm_deg
+meas ac boost_gain find gain at=2meg
+print pm_deg boost_gain
 
 * replica loop
 alterparam imain=0
@@ -54,6 +55,7 @@ let phase = cph(loop) * 180 / pi
 meas ac fcrossr when gain=1 fall=1
 meas ac phcrossr find phase at=fcrossr
 let pm_deg = 180 + phcrossr
-print pm_deg
+meas ac boost_gain_replica find gain at=2meg
+print pm_deg boost_gain_replica
 .endc
 .end

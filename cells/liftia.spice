@@ -13,7 +13,7 @@ xbias ibias vbn vbnc vbd pdn vdd vss tia_bias
 xfilter vdd vddl vddb vss tia_filter
 
 * input stages and post-amplifier
-xcore pd boostm cgatem boostr cgater rgcm rep postp postn vbn vbd pdn vddl vddb vdd vss tia_core
+xcore pd boostm cgatem boostr cgater rgcm rep postp postn sg vbn vbd pdn vddl vddb vdd vss tia_core
 
 * replica filter, about 22 MHz against the 1.6 kohm replica load
 * It returns to vddl, the rail of both loads, so rep follows the same ripple as rgcm.

@@ -228,3 +228,22 @@ With the monitor cascodes' gates on vbnc, the copy's drain sat at 0.28 to 0.45 V
 sink finger needs at 23 uA, and imon read 11 to 16 % low at 200 uA. The cascodes now take the replica's
 common-gate bias, which stands one M1 Vgs above the replica input. At a similar current density the copies'
 drains sit at the level of pd (0.64 to 0.71 V), and the error is under 2 % at every corner.
+
+Input overshoot at wake-up
+--------------------------
+The first power-down released both input clamps as soon as pdn fell. The input sinks then waited about 1 us
+for the bias to restart, and M1 can only pass current into pd, so 200 uA of light charged pd until the
+clamp's drain junction conducted: 2.56 V, 0.85 V above vdd, at ss_cold, with about 2.2 V on the booster's
+gate. A release on a bias-good level alone would not do, because even a fully biased input sink carries only
+about 15 uA more than 200 uA of light at ss_cold. The main clamp is now held by a latch in tia_core that pdn
+or a bias not yet good sets, and that a one-finger copy of the loop sink resets once the loop sink passes a
+floor. The replica's clamp, which sees no light, releases on bias-good alone.
+
+Clamp latch floor at power-up
+-----------------------------
+With the floor at 40 uA of loop sink, just over the dark level, the latch released during the power-up from
+0 V at ss_cold while the supply was still rising. The bias was past its good level but the input sink
+carried only about two thirds of its current, and the offset OTA lifted sg past the floor within 0.2 us.
+pd then rode the clamp's junction at 0.7 V above vdd for 0.25 us. The floor is now 100 uA, which covers
+the rest of 200 uA of light, and pd stays within 0.1 V of vdd over the power-up at every corner and
+crossing.

@@ -22,6 +22,12 @@ TRIODE = {
     "xmpdn": "power-down inverter",
     "xminv": "power-down inverter",
     "xmoff": "power-down pull",
+    "xmbg": "bias-good detector",
+    "xmrc": "replica clamp gate",
+    "xmlh": "clamp latch",
+    "xmli": "clamp latch",
+    "xmfo": "floor comparator",
+    "xmfc": "floor comparator",
 }
 BLOCKS = ("tia_bias", "tia_core", "tia_filter", "tia_buffer", "tia_offset", "la_input")
 

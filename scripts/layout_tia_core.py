@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Liftia tia_core layout"""
 
+import math
 import os
 import subprocess
 import sys
@@ -44,6 +45,14 @@ MOS = {
     "pair_dummy": ("nfet_01v8_lvt", 5, 0.15, 2),
     "tail_unit": ("nfet_01v8", 4, 1, 4),
     "tail_dummy": ("nfet_01v8", 4, 1, 1),
+    "logic_n_unit": ("nfet_01v8", 1, 0.15, 1),
+    "logic_p_unit": ("pfet_01v8", 2, 0.15, 1),
+    "sense_unit": ("nfet_01v8", 2, 0.5, 1),
+    "pullup_unit": ("pfet_01v8", 0.42, 8, 1),
+    "floor_n_unit": ("nfet_01v8", 2, 1, 2),
+    "floor_copy_unit": ("nfet_01v8", 2, 1, 3),
+    "floor_p_unit": ("pfet_01v8", 2, 1, 1),
+    "floor_p_dummy": ("pfet_01v8", 2, 1, 1),
 }
 # rs, rb, re and rd units are the series halves of tia_rgc, while rpre and rl are whole
 RES = {
@@ -53,6 +62,7 @@ RES = {
     "re_unit": ("1p41", 2.05),
     "rd_unit": ("1p41", 2.27),
     "rl_unit": ("1p41", 1.85),
+    "rfc_unit": ("0p69", 20.15),
 }
 
 
@@ -92,6 +102,7 @@ GATE_PITCH = 1.0
 
 top = gdstk.Cell("tia_core")
 tracks = {}
+placed = {}
 
 
 def snap(value):
@@ -199,13 +210,19 @@ class Mos:
         self.width = x1 - x0
 
 
-def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5, rail="vss"):
-    """Place MOS units left to right with diffusion bottoms aligned, and wire them to tracks."""
+def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5, rail="vss", below=False):
+    """Place MOS units left to right with diffusion bottoms aligned, and wire them to tracks.
+
+    The nets of a tuple share one track level on separate stretches of the row. With below set, the
+    drain tracks run under the diffusion too, after the source tracks.
+    """
     shapes = [Mos(cells[u[0]]) for u in units]
     total = sum(s.width for s in shapes) + gap * (len(units) - 1)
     y_diff = y_tap + TAP_HALF + 0.45
     height = max(s.diff[3] - s.diff[1] for s in shapes)
-    if height < 3:
+    if below:
+        source_nets, drain_nets = source_nets + drain_nets, []
+    if below or height < 3:
         # Narrow units have room for their drain tracks only, so their source tracks run under the
         # diffusion. A shorter unit in the row takes the lowest drain track.
         y_diff += TRACK_PITCH * len(source_nets)
@@ -216,17 +233,19 @@ def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=
         source_pitch = spread(0.48 * height - 0.7, len(source_nets))
         drain_pitch = spread(0.48 * height - 0.7, len(drain_nets))
         source_y = [y_diff + 0.45 + source_pitch * i for i in range(len(source_nets))]
-    sd_tracks = {net: track(name, net, y) for net, y in zip(source_nets, source_y)}
+    sd_tracks = {net: track(name, net, source_y[i]) for i, net in levels(source_nets)}
     sd_tracks.update({net: track(name, net, y_diff + height - 0.45 - drain_pitch * i)
-                      for i, net in enumerate(drain_nets)})
+                      for i, net in levels(drain_nets)})
     bar = max(s.gate_met1[1] - s.diff[1] for s in shapes) + y_diff
     gate_tracks = {net: track(name + "_gate", net, bar + 0.16 + GATE_PITCH * i)
-                   for i, net in enumerate(gate_nets)}
+                   for i, net in levels(gate_nets)}
     y_next = bar + 0.16 + GATE_PITCH * (len(gate_nets) - 1) + 0.5
     x = center - total / 2
     implants = {"nsdm": [], "psdm": [], "lvtn": [], "nwell": []}
+    placed[name] = []
     for (_, source, gate, drain), s in zip(units, shapes):
         ox, oy = x - s.diff[0], y_diff - s.diff[1]
+        placed[name].append((x, x + s.width))
         top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
         for layer, found in implants.items():
             found += [(b[0] + ox, b[1] + oy, b[2] + ox, b[3] + oy) for b in boxes(s.cell, layer)]
@@ -245,7 +264,9 @@ def mos_row(name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=
             net = source if index % 2 == 0 else drain
             sx = (bx0 + bx1) / 2 + ox
             if net == rail:
-                rect("met1", sx - 0.115, y_tap, sx + 0.115, y_diff + 0.1)
+                # a drain stripe carries metal on its upper half only
+                reach = max(y_diff + 0.1, by0 + oy + 0.1) if index % 2 else y_diff + 0.1
+                rect("met1", sx - 0.115, y_tap, sx + 0.115, reach)
             else:
                 wire = sd_tracks[net]
                 rect("met1", sx - 0.115, min(by0 + oy, wire.y), sx + 0.115, max(by1 + oy, wire.y))
@@ -348,10 +369,74 @@ def lone_resistor(name, x, wire, x_rail):
     rect("met1", s.top[0] + ox, s.top[1] + oy, x_rail, s.top[3] + oy)
 
 
+def lying_resistor(name, x_left, wire, y_tap):
+    """Place one resistor on its side with its left head on a track, and tie its right head to a tap below."""
+    s = Resistor(cells[name])
+
+    # a quarter turn counterclockwise puts the top head on the left
+    ox = x_left + s.poly[3]
+    oy = wire.y - (s.poly[0] + s.poly[2]) / 2
+    top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy)), rotation=math.pi / 2))
+    head = ox - (s.top[1] + s.top[3]) / 2
+    for dx in (-0.5, 0.5):
+        via1(head + dx, wire.y)
+        wire.reach(head + dx)
+    tail = ox - (s.bottom[1] + s.bottom[3]) / 2
+    rect("met1", tail - 0.25, y_tap, tail + 0.25, s.bottom[2] + oy)
+    return ox - s.bottom[1]
+
+
+def middle(row, index):
+    x0, x1 = placed[row][index]
+    return (x0 + x1) / 2
+
+
+def between(row, index):
+    """Middle of the gap after a unit."""
+    return (placed[row][index][1] + placed[row][index + 1][0]) / 2
+
+
+def mos_width(units, gap=0.5):
+    return sum(Mos(cells[u[0]]).width for u in units) + gap * (len(units) - 1)
+
+
 def draw_tracks():
-    for wire in tracks.values():
-        if wire.x0 is not None:
-            rect("met2", wire.x0, wire.y - TRACK_HALF, wire.x1, wire.y + TRACK_HALF)
+    drawn = [wire for wire in tracks.values() if wire.x0 is not None]
+    for wire in drawn:
+        rect("met2", wire.x0, wire.y - TRACK_HALF, wire.x1, wire.y + TRACK_HALF)
+
+    # stop on two nets whose tracks touch or come closer than the met2 spacing
+    for i, one in enumerate(drawn):
+        for other in drawn[i + 1:]:
+            if (one.net != other.net and abs(one.y - other.y) < 2 * TRACK_HALF + 0.14
+                    and one.x0 < other.x1 + 0.14 and other.x0 < one.x1 + 0.14):
+                raise SystemExit(f"layout: tracks of {one.net} and {other.net} clash near "
+                                 f"x {max(one.x0, other.x0):.2f}, y {one.y:.2f}")
+
+
+# Band units as (cell, source, gate, drain), the source stripe on the left
+LOGIC_N = [
+    # replica clamp's NOR
+    ("logic_n_unit", "vss", "pdn", "rcl"), ("logic_n_unit", "rcl", "nbg", "vss"),
+    # main clamp's latch and its inverter
+    ("logic_n_unit", "vss", "pdn", "mcl"), ("logic_n_unit", "mcl", "nbg", "vss"),
+    ("logic_n_unit", "vss", "trip", "lhmid"), ("logic_n_unit", "lhmid", "hold", "mcl"),
+    ("logic_n_unit", "hold", "mcl", "vss"),
+    # bias detector
+    ("sense_unit", "nbg", "vbd", "bgmid"), ("floor_n_unit", "bgmid", "vbn", "vss"),
+    # floor copy and the floor mirror's input
+    ("floor_copy_unit", "trip", "sg", "sfloor"), ("floor_n_unit", "vss", "vbn", "fref")]
+LOGIC_P = [
+    ("logic_p_unit", "vdd", "pdn", "rcmid"), ("logic_p_unit", "rcmid", "nbg", "rcl"),
+    ("logic_p_unit", "vdd", "pdn", "lhp1"), ("logic_p_unit", "lhp1", "nbg", "lhp2"),
+    ("logic_p_unit", "lhp2", "trip", "mcl"), ("logic_p_unit", "mcl", "hold", "lhp2"),
+    ("logic_p_unit", "hold", "mcl", "vdd"),
+    # detector's pull-up
+    ("pullup_unit", "nbg", "vss", "vdd"),
+    # floor mirror, xmfp and xmfo interdigitated by unit
+    ("floor_p_dummy", "vdd", "vdd", "vdd")] + [
+    ("floor_p_unit", "vdd", "fref", net) for net in ("fref", "trip") * 5] + [
+    ("floor_p_dummy", "vdd", "vdd", "vdd")]
 
 
 def draw():
@@ -425,10 +510,10 @@ def draw():
     # Clamps and the inverter's PMOS in an n-well between two n-taps on vdd
     y_well = y7 + 1.1
     y8 = mos_row("clamp", 0, y_well, [
-        ("clamp_dummy", "vdd", "vdd", "vdd"), ("clamp_unit", "vdd", "en", "inm"),
-        ("clamp_unit", "vdd", "en", "inr"), ("clamp_unit", "vdd", "en", "inr"),
-        ("clamp_unit", "vdd", "en", "inm"), ("clamp_dummy", "vdd", "vdd", "vdd"),
-        ("pdnp_unit", "vdd", "pdn", "en")], [], ["inm", "inr", "en"], ["en", "pdn"], rail="vdd")
+        ("clamp_dummy", "vdd", "vdd", "vdd"), ("clamp_unit", "vdd", "mcl", "inm"),
+        ("clamp_unit", "vdd", "rcl", "inr"), ("clamp_unit", "vdd", "rcl", "inr"),
+        ("clamp_unit", "vdd", "mcl", "inm"), ("clamp_dummy", "vdd", "vdd", "vdd"),
+        ("pdnp_unit", "vdd", "pdn", "en")], [], ["inm", "inr", "en"], ["mcl", "rcl", "pdn"], rail="vdd")
     for y in (y_well, y8):
         tap(-half, half, y, implant="nsdm")
     for x in (-half, half - 0.5):
@@ -478,6 +563,34 @@ def draw():
         rect("met1", x, y_low, x + 0.5, y_high)
     label("vss", "met1", -half + 0.25, y0)
 
+    # Clamp control band over both columns
+    # The NOR and the latch sit at the left of both rows with their gates in one order, NMOS under
+    # PMOS, so the met3 wires between the rows stay short.
+    right = center + side
+    y_band = max(y8, z[-1]) + 1.1
+    y_band_top = mos_row("logic_n", -half + 0.8 + mos_width(LOGIC_N) / 2, y_band, LOGIC_N,
+                         [("rcl", "trip"), ("mcl", "bgmid", "sfloor"), ("lhmid", "hold", "nbg", "fref")], [],
+                         [("pdn", "trip", "hold", "mcl", "sg"), "nbg", ("vbd", "vbn")], below=True)
+    x_tie = lying_resistor("rfc_unit", -half + 1.8 + mos_width(LOGIC_N), tracks["logic_n", "sfloor"], y_band)
+    if x_tie > right - 1.0:
+        raise SystemExit("layout: the floor resistor runs into the band's right rail")
+    y_nwell = y_band_top + 1.1
+    y_top = mos_row("logic_p", -half + 0.8 + mos_width(LOGIC_P) / 2, y_nwell, LOGIC_P,
+                    [("rcmid", "lhp1", "mcl"), ("rcl", "lhp2", "nbg", "trip"), ("hold", "fref")], [],
+                    [("pdn", "trip", "hold", "mcl", "vss", "fref"), "nbg"], rail="vdd", below=True)
+
+    # Band taps, n-well and rails
+    # The right vss rail runs down to the post-amplifier's, the band's only metal path to vss.
+    for y in (y_band, y_band_top):
+        tap(-half, right, y)
+    for y in (y_nwell, y_top):
+        tap(-half, right, y, implant="nsdm")
+    rect("nwell", -half - 0.2, y_nwell - TAP_HALF - 0.2, right + 0.2, y_top + TAP_HALF + 0.2)
+    rect("met1", -half, y_band, -half + 0.5, y_band_top)
+    rect("met1", right - 0.5, z[-1], right, y_band_top)
+    for x in (-half, right - 0.5):
+        rect("met1", x, y_nwell, x + 0.5, y_top)
+
     # Vertical wires inside the input column
     trunk("sdeg_m", -5.0, [("rs_top", "sdeg_m"), ("ms_low", "sdeg_m"), ("ms_high", "sdeg_m")])
     trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms_low", "sdeg_r"), ("ms_high", "sdeg_r")])
@@ -487,7 +600,7 @@ def draw():
     trunk("bdeg_r", 10.0, [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
     trunk("bsw_m", 3.9, [("re_bottom", "bsw_m"), ("sw", "bsw_m")])
     trunk("bsw_r", 5.8, [("re_bottom", "bsw_r"), ("sw", "bsw_r")])
-    trunk("en", 8.5, [("sw", "en"), ("sw_gate", "en"), ("clamp", "en"), ("clamp_gate", "en")])
+    trunk("en", 8.5, [("sw", "en"), ("sw_gate", "en"), ("clamp", "en")])
 
     # Loop-break ports over the booster loads, each pair side by side
     pair_m, pair_r = tracks["m1_gate", "cgatem"].y, tracks["m1_gate", "cgater"].y
@@ -500,6 +613,8 @@ def draw():
     trunk("inm", -14.0, [("ms_low", "inm"), ("ms_high", "inm"), ("mb_gate", "inm"), ("m1", "inm"),
                          ("clamp", "inm")], pin=tracks["m1", "inm"].y)
     trunk("vbd", -15.0, [("ms_low_gate", "vbd"), ("ms_high_gate", "vbd")], pin=tracks["ms_low_gate", "vbd"].y)
+    # Take vbd up to the band on a wire of its own, a micron further out, to keep it off inm.
+    trunk("vbd", -16.2, [("ms_high_gate", "vbd"), ("logic_n_gate", "vbd")])
     wire = tracks["rb_bottom", "vddb"]
     wire.reach(-15.0)
     label("vddb", "met2", -15.0, wire.y)
@@ -516,14 +631,39 @@ def draw():
     supply = track("well", "vdd", y_well)
     via1(half - 0.25, y_well)
     supply.reach(half - 0.25)
-    trunk("vdd", 15.8, [("rl_top", "vdd"), ("well", "vdd")], pin=tracks["rl_top", "vdd"].y)
+    supply = track("band_well", "vdd", y_nwell)
+    via1(16.6, y_nwell)
+    supply.reach(16.6)
+    trunk("vdd", 15.8, [("rl_top", "vdd"), ("well", "vdd"), ("band_well", "vdd")], pin=tracks["rl_top", "vdd"].y)
     trunk("tail", center, [(row, "tail") for row in tail_rows] + [("quad_a", "tail"), ("quad_b", "tail")])
     trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
           pin=tracks["rl_bottom", "outn"].y)
     trunk("outp", center + side + 2.0, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
           pin=tracks["rl_bottom", "outp"].y)
-    trunk("vbn", center + side + 3.0, [(row + "_gate", "vbn") for row in tail_rows],
+    trunk("vbn", center + side + 3.0, [(row + "_gate", "vbn") for row in tail_rows + ("logic_n",)],
           pin=tracks["tail_a_gate", "vbn"].y)
+
+    # Clamp gates and the band's wires between its rows
+    # Each wire lies at a unit's gate or in a gap between units, where the tracks that it joins can
+    # reach it without crossing another net on their level.
+    trunk("pdn", middle("logic_n", 0), [("clamp_gate", "pdn"), ("logic_n_gate", "pdn"), ("logic_p_gate", "pdn")])
+    trunk("rcl", between("logic_n", 1), [("clamp_gate", "rcl"), ("logic_n", "rcl"), ("logic_p", "rcl")])
+    trunk("mcl", between("logic_n", 6), [("clamp_gate", "mcl"), ("logic_n", "mcl"), ("logic_n_gate", "mcl"),
+                                         ("logic_p", "mcl"), ("logic_p_gate", "mcl")])
+    trunk("hold", between("logic_n", 5), [("logic_n", "hold"), ("logic_n_gate", "hold"), ("logic_p", "hold"),
+                                          ("logic_p_gate", "hold")])
+    trunk("trip", middle("logic_n", 4), [("logic_n", "trip"), ("logic_n_gate", "trip"), ("logic_p_gate", "trip")])
+    trunk("trip", between("logic_n", 8), [("logic_n", "trip"), ("logic_p", "trip")])
+    trunk("nbg", between("logic_n", 7), [("logic_n", "nbg"), ("logic_n_gate", "nbg"), ("logic_p", "nbg"),
+                                         ("logic_p_gate", "nbg")])
+    trunk("fref", middle("logic_n", 10), [("logic_n", "fref"), ("logic_p", "fref"), ("logic_p_gate", "fref")])
+    # The vss wire drops onto the long pull-up's gate halfway between the nbg and trip wires.
+    x_pullup = (between("logic_n", 7) + between("logic_n", 8)) / 2
+    ground = track("band_tap", "vss", y_band)
+    via1(x_pullup, y_band)
+    ground.reach(x_pullup)
+    trunk("vss", x_pullup, [("band_tap", "vss"), ("logic_p_gate", "vss")])
+    trunk("sg", middle("logic_n", 9), [("logic_n_gate", "sg")], pin=tracks["logic_n_gate", "sg"].y)
 
     draw_tracks()
 

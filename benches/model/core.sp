@@ -11,7 +11,7 @@ iphoto 0 phj dc {iavg} ac 1
 * blocks around the core, as in the top level
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 xfilter vdd vddl vddb 0 tia_filter
-xcore pd boost boost boostr boostr rgcm rep postp postn vbn vbd pdn vddl vddb vdd 0 tia_core
+xcore pd boost boost boostr boostr rgcm rep postp postn sg vbn vbd pdn vddl vddb vdd 0 tia_core
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
 xoffset outp outn ctl sg pd imon boostr vbn vbnc vbd pdn vdd 0 tia_offset

@@ -5,20 +5,25 @@ Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reac
 The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the bring-up levels and every figure at every corner.
 
 ```
-  pd ──┬── main RGC ── rgcm ──┐                          ┌── outp ──┐
-       │                      ├── post-amplifier ── followers          ├── la_input
-       │   replica RGC ─ rep ─┘   (Cf to vdd on rep)     └── outn ──┘
-       │                                                    │
-       └── sink ◄── sg ◄── OTA integrator (offset loop) ◄───┘
+                 vdd ── tia_filter ── vddl (RD loads, Cf) ── vddb (RB loads)
+                                        │
+  pd ──┬── main RGC ── rgcm ──┐         Cf                    ┌── outp ──┐
+       │                      ├── post-amplifier ── followers ─┤          ├── la_input
+       │   replica RGC ─ rep ─┘──────────┘                    └── outn ──┘
+       │                                                          │
+       ├── clamp to vdd ◄── clamp latch ◄── pdn, bias good, loop-sink floor
+       │                                                          │
+       └── loop sink ◄── sg ◄── OTA integrator (offset loop) ◄─────┘
+                          └──► monitor copy ──► imon (iavg/10)
 
-  ibias (10 uA) ── tia_bias ── vbn, vbnc, vbd to every block
+  ibias (10 uA) ── tia_bias ── vbn, vbnc, vbd to every block;  pdn ── every block
 ```
 
 | Cell | File | Content |
 |---|---|---|
 | tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
-| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the replica's pre-offset sink (about 33 uA), tia_postamp, a power-down inverter; drawn |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the main clamp's latch with its bias-good detector and loop-sink floor, the replica's pre-offset sink (about 33 uA), tia_postamp; drawn |
 | tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor |
 | tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
 | tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the average-current monitor, power-down |
