@@ -51,7 +51,7 @@ xcalpre calpre 0 0 sky130_fd_pr__res_high_po w=1.41 l=20
 icalref 0 calref 10u
 xcalref calref 0 0 sky130_fd_pr__res_high_po w=1.41 l=36
 icalload 0 calload 200u
-xcalload calload 0 0 sky130_fd_pr__res_high_po w=1.41 l=1.85
+xcalload calload 0 0 sky130_fd_pr__res_high_po w=5.73 l=11.14
 
 .control
 op

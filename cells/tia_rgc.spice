@@ -24,9 +24,10 @@ xre2 re_middle bsw vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xmsw bsw switch vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, 0.4 V at 250 uA
-* halves of 2.27 um stand for the single 5.75 um load, shortened for the second pair of heads
-xrd1 vddl rd_middle vss sky130_fd_pr__res_high_po w=1.41 l=2.27
-xrd2 rd_middle out vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+* 5.73 um wide, so the contact heads' mismatch, which the offset loop turns into monitor error, is a
+* quarter of a 1.41 um load's. Two halves of 12.86 um make 1.6 kohm at tt.
+xrd1 vddl rd_middle vss sky130_fd_pr__res_high_po w=5.73 l=12.86
+xrd2 rd_middle out vss sky130_fd_pr__res_high_po w=5.73 l=12.86
 
 * degenerated input bias sink
 * 22 fingers of the vbd reference's own w=2 finger at its gm/ID of 12.5 and 5 uA/um, 0.17 V across the resistor

@@ -41,8 +41,8 @@ MOS = {
     "clamp_dummy": ("pfet_01v8", 2, 0.15, 2),
     "pdnn_unit": ("nfet_01v8", 1, 0.15, 1),
     "pdnp_unit": ("pfet_01v8", 2, 0.15, 1),
-    "pair_unit": ("nfet_01v8_lvt", 5, 0.15, 4),
-    "pair_dummy": ("nfet_01v8_lvt", 5, 0.15, 2),
+    "pair_unit": ("nfet_01v8_lvt", 5, 0.5, 4),
+    "pair_dummy": ("nfet_01v8_lvt", 5, 0.5, 2),
     "tail_unit": ("nfet_01v8", 4, 1, 4),
     "tail_dummy": ("nfet_01v8", 4, 1, 1),
     "logic_n_unit": ("nfet_01v8", 1, 0.15, 1),
@@ -60,8 +60,8 @@ RES = {
     "rb_unit": ("1p41", 7.4),
     "rpre_unit": ("1p41", 20),
     "re_unit": ("1p41", 2.05),
-    "rd_unit": ("1p41", 2.27),
-    "rl_unit": ("1p41", 1.85),
+    "rd_unit": ("5p73", 12.86),
+    "rl_unit": ("5p73", 11.14),
     "rfc_unit": ("0p69", 20.15),
 }
 
@@ -327,8 +327,10 @@ def res_row(name, x_left, y_tap, units, bottom_nets, top_nets):
         head = min(s.top[1] - s.poly[1] for s, u in zip(shapes, units) if u[2] == net)
         top_tracks[net] = track(name + "_top", net, y_poly + head + 0.3 + top_pitch * i)
     fill = {"rpm": [], "psdm": [], "npc": []}
+    placed[name] = []
     for i, ((_, bottom, upper), s) in enumerate(zip(units, shapes)):
         middle = x_left + s.width / 2 + i * pitch
+        placed[name].append((middle - s.width / 2, middle + s.width / 2))
         ox, oy = middle - (s.poly[0] + s.poly[2]) / 2, y_poly - s.poly[1]
         top.add(gdstk.Reference(s.cell, (snap(ox), snap(oy))))
         for layer in fill:
@@ -478,29 +480,32 @@ def draw():
         ("m1_unit", "inm", "cgatem", "rgcm"), ("m1_dummy", "vss", "vss", "vss")],
         ["inm", "inr"], ["rgcm", "rep"], ["cgatem", "cgater"])
 
-    # Resistor band: booster loads on the left, output loads under the booster source resistors on
-    # the right, with the boost and output heads at the bottom next to the common-gate row
+    # Booster resistors in a strip beside the MOS rows, RE at the bottom and RB next to the booster row
     # The switch heads of RE share their track levels with the bdeg heads, on the left of the row.
-    y_band_left = res_row("rb", -inner, y5, [
-        ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "rb_middle_m"),
-        ("rb_unit", "boostr", "rb_middle_r"), ("rb_unit", "vddb", "rb_middle_r"),
-        ("rb_unit", "vddb", "rb_middle_m"), ("rb_unit", "vss", "vss")],
-        ["vddb", "boostm", "boostr"], ["rb_middle_m", "rb_middle_r"])
-    x_left_group = -inner + res_width("rb_unit", 6)
-    x_right_group = inner - res_width("rd_unit", 6)
-    y_mid = res_row("rd", x_right_group, y5, [
-        ("rd_unit", "vss", "vss"), ("rd_unit", "vddl", "rd_middle_m"),
-        ("rd_unit", "vddl", "rd_middle_r"), ("rd_unit", "rep", "rd_middle_r"),
-        ("rd_unit", "rgcm", "rd_middle_m"), ("rd_unit", "vss", "vss")],
-        ["vddl", "rgcm", "rep"], ["rd_middle_m", "rd_middle_r"])
-    y_band_right = res_row("re", x_right_group, y_mid, [
+    x_strip = half + 0.82
+    y_re = res_row("re", x_strip, y1, [
         ("re_unit", "vss", "vss"), ("re_unit", "bsw_m", "re_middle_m"),
         ("re_unit", "bsw_r", "re_middle_r"), ("re_unit", "bdeg_r", "re_middle_r"),
         ("re_unit", "bdeg_m", "re_middle_m"), ("re_unit", "vss", "vss")],
         [("bdeg_m", "bsw_m"), ("bdeg_r", "bsw_r")], ["re_middle_m", "re_middle_r"])
-    y6 = max(y_band_left, y_band_right)
+    y_rb = res_row("rb", x_strip, y_re, [
+        ("rb_unit", "vss", "vss"), ("rb_unit", "boostm", "rb_middle_m"),
+        ("rb_unit", "boostr", "rb_middle_r"), ("rb_unit", "vddb", "rb_middle_r"),
+        ("rb_unit", "vddb", "rb_middle_m"), ("rb_unit", "vss", "vss")],
+        ["vddb", "boostm", "boostr"], ["rb_middle_m", "rb_middle_r"])
+    if y_rb > y5:
+        raise SystemExit("layout: the booster resistors rise above the common-gate row")
+    x_right = max(x_rs_right, x_strip + res_width("rb_unit", 6)) + 0.82
 
-    # Booster switches and the power-down inverter over the band
+    # Loads over the common-gate row, across the column and the strip
+    # Both heads of rgcm and rep sit at the bottom, next to the common-gate drains.
+    y6 = res_row("rd", -inner, y5, [
+        ("rd_unit", "vss", "vss"), ("rd_unit", "vddl", "rd_middle_m"),
+        ("rd_unit", "vddl", "rd_middle_r"), ("rd_unit", "rep", "rd_middle_r"),
+        ("rd_unit", "rgcm", "rd_middle_m"), ("rd_unit", "vss", "vss")],
+        ["vddl", "rgcm", "rep"], ["rd_middle_m", "rd_middle_r"])
+
+    # Booster switches and the power-down inverter over RD
     y7 = mos_row("sw", 0, y6, [
         ("sw_dummy", "vss", "vss", "vss"), ("sw_unit", "vss", "en", "bsw_m"),
         ("sw_unit", "vss", "en", "bsw_r"), ("sw_unit", "vss", "en", "bsw_r"),
@@ -521,22 +526,28 @@ def draw():
     rect("nwell", -half - 0.2, y_well - TAP_HALF - 0.2, half + 0.2, y8 + TAP_HALF + 0.2)
 
     # Substrate taps and rails of the input column
-    tap(-half, x_rs_right + 0.82, y0)
-    for y in (y2, y3, y4, y5, y6, y7):
+    # The rail between the column and the strip breaks at RD, whose heads it would short. The taps
+    # end 0.4 um before the post-amplifier's rail, so that their implant stays clear of the implant of
+    # its taps (psdm.1).
+    for y in (y1, y5, y6):
+        tap(-half, x_right - 0.9, y)
+    for y in (y2, y3, y4, y7):
         tap(-half, half, y)
-    for y in {y_mid, y_band_right} - {y6}:
-        tap(x_right_group - 0.9, half, y)
-    if y_band_left != y6:
-        tap(-half, x_left_group + 0.9, y_band_left)
-    rails += [(-half, y0, y7), (half - 0.5, y1, y7), (x_rs_right + 0.32, y0, y1)]
+    for y in (y_re, y_rb):
+        tap(half - 0.5, x_right - 0.9, y)
+    rails += [(-half, y0, y7), (half - 0.5, y1, y5), (half - 0.5, y6, y7)]
 
     # Pre-offset resistor upright beyond the left rail, its lower head on the spre track
     lone_resistor("rpre_unit", -half - 2.9, tracks["ms_low", "spre"], -half + 0.25)
 
-    # Column of the post-amplifier, its tail in five rows and its pair in a common-centroid quad
-    center = 28.5
-    side = 9.9
-    z = [y1]
+    # Column of the post-amplifier beside the strip, its tail in five rows and its pair in a
+    # common-centroid quad
+    # The column is as wide as RL, with its left rail beside the strip.
+    side = 13.5
+    center = x_right - 0.5 + side
+    if center - res_width("rl_unit", 4) / 2 < center - side + 0.82:
+        raise SystemExit("layout: RL is wider than the post-amplifier column")
+    z = [y0]
     tail_rows = ("tail_a", "tail_b", "tail_c", "tail_d", "tail_e")
     for row in tail_rows:
         z.append(mos_row(row, center, z[-1], [
@@ -555,10 +566,12 @@ def draw():
         ("rl_unit", "vss", "vss")], ["outn", "outp"], ["vdd"]))
 
     # Substrate taps and rails on vss
-    tap(-half, center + side, y1)
+    # The column's taps start inside its left rail, to keep their implant clear of the strip's
+    # resistors (psdm.1).
+    tap(-half, center + side, y0)
     for y in z[1:]:
-        tap(center - side, center + side, y)
-    rails += [(center - side, y1, z[-1]), (center + side - 0.5, y1, z[-1])]
+        tap(center - side + 0.3, center + side, y)
+    rails += [(center - side, y0, z[-1]), (center + side - 0.5, y0, z[-1])]
     for x, y_low, y_high in rails:
         rect("met1", x, y_low, x + 0.5, y_high)
     label("vss", "met1", -half + 0.25, y0)
@@ -596,18 +609,22 @@ def draw():
     trunk("sdeg_r", 4.5, [("rs_top", "sdeg_r"), ("ms_low", "sdeg_r"), ("ms_high", "sdeg_r")])
     trunk("inr", 1.5, [("ms_low", "inr"), ("ms_high", "inr"), ("mb_gate", "inr"), ("m1", "inr"),
                        ("clamp", "inr")])
-    trunk("bdeg_m", 11.0, [("mb", "bdeg_m"), ("re_bottom", "bdeg_m")])
-    trunk("bdeg_r", 10.0, [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
-    trunk("bsw_m", 3.9, [("re_bottom", "bsw_m"), ("sw", "bsw_m")])
-    trunk("bsw_r", 5.8, [("re_bottom", "bsw_r"), ("sw", "bsw_r")])
+
+    # Booster wires between the column and the strip
+    # The switch wires run left of the heads of RE and RB, since they rise past both rows and RD.
+    trunk("bdeg_m", middle("re", 4), [("mb", "bdeg_m"), ("re_bottom", "bdeg_m")])
+    trunk("bdeg_r", middle("re", 3), [("mb", "bdeg_r"), ("re_bottom", "bdeg_r")])
+    trunk("bsw_m", x_strip + 1.2, [("re_bottom", "bsw_m"), ("sw", "bsw_m")])
+    trunk("bsw_r", x_strip + 0.2, [("re_bottom", "bsw_r"), ("sw", "bsw_r")])
     trunk("en", 8.5, [("sw", "en"), ("sw_gate", "en"), ("clamp", "en")])
 
-    # Loop-break ports over the booster loads, each pair side by side
+    # Loop-break ports at the booster loads, each pair side by side
     pair_m, pair_r = tracks["m1_gate", "cgatem"].y, tracks["m1_gate", "cgater"].y
-    trunk("boostm", -9.0, [("mb", "boostm"), ("rb_bottom", "boostm")], pin=pair_m)
-    trunk("cgatem", -10.0, [("m1_gate", "cgatem")], pin=pair_m)
-    trunk("boostr", -7.0, [("mb", "boostr"), ("rb_bottom", "boostr")], pin=pair_r)
-    trunk("cgater", -6.0, [("m1_gate", "cgater")], pin=pair_r)
+    x_boostm, x_boostr = middle("rb", 1), middle("rb", 2)
+    trunk("boostm", x_boostm, [("mb", "boostm"), ("rb_bottom", "boostm")], pin=pair_m)
+    trunk("cgatem", x_boostm + 0.95, [("m1_gate", "cgatem")], pin=pair_m)
+    trunk("boostr", x_boostr, [("mb", "boostr"), ("rb_bottom", "boostr")], pin=pair_r)
+    trunk("cgater", x_boostr + 0.95, [("m1_gate", "cgater")], pin=pair_r)
 
     # Input, bias and supply ports on the left edge
     trunk("inm", -14.0, [("ms_low", "inm"), ("ms_high", "inm"), ("mb_gate", "inm"), ("m1", "inm"),
@@ -616,31 +633,35 @@ def draw():
     # Take vbd up to the band on a wire of its own, a micron further out, to keep it off inm.
     trunk("vbd", -16.2, [("ms_high_gate", "vbd"), ("logic_n_gate", "vbd")])
     wire = tracks["rb_bottom", "vddb"]
-    wire.reach(-15.0)
-    label("vddb", "met2", -15.0, wire.y)
+    label("vddb", "met2", (wire.x0 + wire.x1) / 2, wire.y)
     trunk("pdn", 9.5, [("sw_gate", "pdn"), ("clamp_gate", "pdn")], pin=tracks["clamp_gate", "pdn"].y)
 
-    # Stage outputs, supplies and post-amplifier wiring
-    trunk("rgcm", 14.0, [("m1", "rgcm"), ("rd_bottom", "rgcm"), ("quad_a_gate", "rgcm"),
-                         ("quad_b_gate", "rgcm")], pin=tracks["m1", "rgcm"].y)
-    trunk("rep", 17.6, [("m1", "rep"), ("rd_bottom", "rep"), ("quad_a_gate", "rep"),
-                        ("quad_b_gate", "rep")], pin=tracks["m1", "rep"].y)
+    # Stage outputs, from the common-gate drains to RD and on to the pair's gates
+    # Each net takes two wires, one beside the strip and one beside the quad, because a single wire
+    # would put the vias of the common-gate drain and the quad's lower gate 0.36 um apart.
+    x_rail = center - side
+    trunk("rep", x_rail - 3.5, [("m1", "rep"), ("rd_bottom", "rep")], pin=tracks["m1", "rep"].y)
+    trunk("rgcm", x_rail - 2.5, [("m1", "rgcm"), ("rd_bottom", "rgcm")], pin=tracks["m1", "rgcm"].y)
+    trunk("rgcm", x_rail + 3.0, [("rd_bottom", "rgcm"), ("quad_a_gate", "rgcm"), ("quad_b_gate", "rgcm")])
+    trunk("rep", x_rail + 4.0, [("rd_bottom", "rep"), ("quad_a_gate", "rep"), ("quad_b_gate", "rep")])
     wire = tracks["rd_bottom", "vddl"]
-    wire.reach(15.0)
-    label("vddl", "met2", 15.0, wire.y)
+    label("vddl", "met2", (wire.x0 + wire.x1) / 2, wire.y)
+
+    # Supplies and post-amplifier wiring
     supply = track("well", "vdd", y_well)
     via1(half - 0.25, y_well)
     supply.reach(half - 0.25)
     supply = track("band_well", "vdd", y_nwell)
-    via1(16.6, y_nwell)
-    supply.reach(16.6)
-    trunk("vdd", 15.8, [("rl_top", "vdd"), ("well", "vdd"), ("band_well", "vdd")], pin=tracks["rl_top", "vdd"].y)
+    via1(x_rail + 1.8, y_nwell)
+    supply.reach(x_rail + 1.8)
+    trunk("vdd", x_rail + 1.0, [("rl_top", "vdd"), ("well", "vdd"), ("band_well", "vdd")],
+          pin=tracks["rl_top", "vdd"].y)
     trunk("tail", center, [(row, "tail") for row in tail_rows] + [("quad_a", "tail"), ("quad_b", "tail")])
-    trunk("outn", center + side + 1.0, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
+    trunk("outn", center + side - 4.5, [("quad_a", "outn"), ("quad_b", "outn"), ("rl_bottom", "outn")],
           pin=tracks["rl_bottom", "outn"].y)
-    trunk("outp", center + side + 2.0, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
+    trunk("outp", center + side - 3.5, [("quad_a", "outp"), ("quad_b", "outp"), ("rl_bottom", "outp")],
           pin=tracks["rl_bottom", "outp"].y)
-    trunk("vbn", center + side + 3.0, [(row + "_gate", "vbn") for row in tail_rows + ("logic_n",)],
+    trunk("vbn", center + side - 2.0, [(row + "_gate", "vbn") for row in tail_rows + ("logic_n",)],
           pin=tracks["tail_a_gate", "vbn"].y)
 
     # Clamp gates and the band's wires between its rows

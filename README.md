@@ -106,26 +106,27 @@ The two plots come from `make plots` at commit 915d60b.
 
 tia_core is drawn by scripts/layout_tia_core.py. The MOS and res_high_po cells come from the kit's Magic generators, which the script runs into build/layout. It then places the cells and draws every wire, via, tap strip and port label with gdstk, and writes build/gds/tia_core.gds. Neither file is committed.
 
-The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, two rows of the bias sinks MS, the boosters MB, the common-gate devices M1, a band of resistors (RB on the left, RD under RE on the right), the booster power-down switches xmsw and the power-down clamps xmclamp. The RS row is wider than the column and runs on under the post-amplifier. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the loads.
+The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, two rows of the bias sinks MS, the boosters MB, the common-gate devices M1, the loads RD (5.73 um wide, with their vddl, rgcm and rep heads next to the M1 drains), the booster power-down switches xmsw and the power-down clamps xmclamp. RE and RB lie in a strip beside the MOS rows under RD's overhang, RE at the bottom and RB next to the booster row. The RS and RD rows are wider than the column. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column beside the strip holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair (l=0.5) as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the 5.73 um loads. rgcm and rep each take two wires, one from the M1 drains to RD and one from RD to the quad's gates.
 
-The power-down inverter sits at the right end of the top two rows, its NMOS beside the switches and its PMOS beside the clamps. Its output en runs on one met3 wire to the gate tracks of both rows, and its input is the pin pdn. The clamp row and the inverter's PMOS lie in one n-well between two n-tap strips on vdd, which met1 rails join at both ends and a met3 wire joins to the vdd pin.
+The power-down inverter sits at the right end of the switch and clamp rows, its NMOS beside the switches and its PMOS beside the clamps. Its output en runs on one met3 wire to the switch row's gate track, and its input is the pin pdn. The clamp row and the inverter's PMOS lie in one n-well between two n-tap strips on vdd, which met1 rails join at both ends and a met3 wire joins to the vdd pin.
+
+A band over both columns holds the clamp control: an NMOS row under a PMOS row in an n-well between n-taps on vdd. The replica clamp's NOR and the main clamp's latch sit at the left of both rows with their gates in the same order, so the met3 wires between the rows stay short. The NMOS row goes on with the bias-good detector, the one-finger copy of the loop sink on sg and the vbn finger of the floor, with the floor copy's resistor lying to their right. The PMOS row holds the detector's pull-up and the floor mirror, its two devices interdigitated by unit between dummies. The main clamps take the latch's output mcl and the replica clamps the NOR's output rcl, while the booster switches keep en.
 
 Every row ends in a dummy at each side, with gate, source and drain on vss (on vdd in the clamp row), or both resistor heads on vss. Tap strips on vss run between all rows below the n-well.
 
-Each resistor of tia_rgc (RB, RE, RD and RS) is two series halves in the netlist, and its row holds them main, replica, replica, main, so the resistors share one centroid as the MOS units do. A half is shorter than half the single length, because the second half brings a second pair of contact heads (about 221 ohm at 1.41 um wide). The halves of one resistor are joined by a met2 track over the heads on the side away from the MOS rows, and the heads on boostm, boostr, rgcm and rep face the common-gate row. The supply heads of RB are on the pin vddb and those of RD on the pin vddl. RE's lower halves end on the switch nodes, whose tracks share two levels with the bdeg tracks on the left of the row, and met3 wires take them up to the switch row. The post-amplifier loads xr1 and xr2 are single pieces side by side between dummy resistors.
+Each resistor of tia_rgc (RB, RE, RD and RS) is two series halves in the netlist, and its row holds them main, replica, replica, main, so the resistors share one centroid as the MOS units do. A half is shorter than half the single length, because the second half brings a second pair of contact heads (about 221 ohm at 1.41 um wide, 73 ohm at 5.73 um). The halves of one resistor are joined by a met2 track over the heads on the side away from the MOS rows, and the heads on boostm, boostr, rgcm and rep face the common-gate row. The supply heads of RB are on the pin vddb and those of RD on the pin vddl. RE's lower halves end on the switch nodes, whose tracks share two levels with the bdeg tracks on the left of the row, and met3 wires take them up to the switch row. The post-amplifier loads xr1 and xr2 are single pieces side by side between dummy resistors.
 
-The heads have no temperature coefficient in the kit's model, so a pair matches its single resistor only at tt. An operating-point run of each pair against the single resistor, through the kit's models with the lengths of commit adcf6c4, gave these ratios:
+The heads have no temperature coefficient in the kit's model, so a pair matches its single resistor only at tt. An operating-point run of each pair against the single resistor, through the kit's models with the lengths of commit adcf6c4, gave these ratios (RD, now two halves of 5.73 by 12.86 um, was not rerun):
 
 | Resistor | Halves | tt | ss, 85 C, high passives | ff, -40 C, low passives |
 |---|---|---|---|---|
 | RB | 2 x 7.4 um for 16 um | 1.0004 | 0.9980 | 1.0035 |
 | RE | 2 x 2.05 um for 5.3 um | 1.0010 | 0.9946 | 1.0092 |
-| RD | 2 x 2.27 um for 5.75 um | 0.9995 | 0.9935 | 1.0072 |
 | RS | 2 x 5.61 um for 12.5 um | 1.0003 | 0.9970 | 1.0046 |
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. A unit with fingers under 3 um wide has room for its drain tracks only, so its source stripes run down to tracks under the diffusion. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-The drawn area, the wiring capacitance and the results of drc, lvs and pex are in the datasheet's Drawn core section, from the run that it names. Against the schematic the extraction costs about 14 % of bandwidth at tt (1067 against 1239 MHz in single `signoff sim` runs of the ac bench at b1f37a3, with and without `--schematic`), mostly on rgcm and rep.
+The drawn area, the wiring capacitance and the results of drc, lvs and pex are in the datasheet's Drawn core section, from the run that it names. Against the schematic the extraction costs about 15 % of bandwidth at tt (776 against 918 MHz in `signoff sim` runs of the ac bench on the present sizes, with and without `--schematic`), mostly on rgcm and rep.
 
 ![tia_core layout](doc/img/layout_tia_core.png)
 
