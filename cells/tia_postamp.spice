@@ -5,7 +5,8 @@
 * input pair, outp follows inp
 * gain 2 with 0.14 V across each load, so the followers keep their headroom at ss_cold
 * lvt keeps the tail 0.45 V above vss at ss_cold, where the RGC outputs sit on the filtered load rail
-* L = 0.5 halves the pair's offset against L = 0.15 for the monitor, at about 15 % of the bandwidth
+* L = 0.5 about halves the pair's offset against L = 0.15, for the monitor. With the wider loads it cost
+* a quarter of the bandwidth (tt 1214 to 918 MHz on the schematic).
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

@@ -24,8 +24,8 @@ xre2 re_middle bsw vss sky130_fd_pr__res_high_po w=1.41 l=2.05
 xmsw bsw switch vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * load, 0.4 V at 250 uA
-* 5.73 um wide, so the contact heads' mismatch, which the offset loop turns into monitor error, is a
-* quarter of a 1.41 um load's. Two halves of 12.86 um make 1.6 kohm at tt.
+* 5.73 um wide, so the contact heads, whose mismatch the offset loop turns into monitor error, are a
+* small part of a wide body. Two halves of 12.86 um make 1.6 kohm at tt.
 xrd1 vddl rd_middle vss sky130_fd_pr__res_high_po w=5.73 l=12.86
 xrd2 rd_middle out vss sky130_fd_pr__res_high_po w=5.73 l=12.86
 
