@@ -5,10 +5,11 @@ Liftia output followers into the load
 .include ../cells/tia_offset.spice
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 
@@ -20,7 +21,7 @@ isign inn 0 dc 200u ac 0.5
 
 * followers into the load pair and the offset loop's inputs, whose sink sits on a held input node
 xbuf inp inn outp outn vbn vdd 0 tia_buffer
-xoffset outp outn sg sg held imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset outp outn sg sg sg2 held imon vcas vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 vcas vcas 0 1.2
 vheld held 0 0.7
 

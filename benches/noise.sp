@@ -3,12 +3,13 @@ Liftia input-referred noise to 1 GHz
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn imon ibias pdn vdd 0 liftia
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
 iphoto 0 phj dc {iavg} ac 1
 
 .control

@@ -1,7 +1,7 @@
 Liftia offset-loop integrator block bench
 
 .param vdd=1.8
-.param pdn=0
+.param pdn=0 lowgain=0
 .param vcm=0.85
 .param vdrain=0.6
 .param vctl=0.8
@@ -13,11 +13,12 @@ vbias vddb 0 {vdd}
 ibench 0 ibias 10u
 rshunt ibias 0 10meg
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 xbias ibias vbn vbnc vbd pdn vddb 0 tia_bias
 
 * place the block with ctl and sg joined as in the product
 vdut vdda 0 {vdd}
-xdut senp senn ctl ctl drain imon vcas vbn vbnc vbd pdn vdda 0 tia_offset
+xdut senp senn ctl ctl sg2 drain imon vcas vbn vbnc vbd pdn lowgain vdda 0 tia_offset
 vimon imon 0 0.9
 vcas vcas 0 1.2
 

@@ -3,16 +3,18 @@ Liftia power-down and wake-up
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0 light=0 ilight=200u twake=1
+.param iavg=100u pdn=0 lowgain=0 light=0 ilight=200u ipp=0 twake=1
 * light 0 is dark, 1 the power-down test level ilight, 2 the mean photocurrent iavg
+* At light 1, ipp is a square wave of 7 ns bits about ilight, the longest run of PRBS7, so pd settles at its peaks.
 
 vdd vdd 0 {vdd}
 vddload vddload 0 {vdd}
 
 * power-down pin at pdn, falling with a 1 ns edge at twake
 vpdn pdn 0 pwl(0 {pdn*vdd} {twake} {pdn*vdd} {twake+1n} 0)
-xdut pd outp outn imon ibias pdn vdd 0 liftia
-iphoto 0 phj dc {(light == 1) * ilight + (light == 2) * iavg}
+vlowgain lowgain 0 {lowgain*vdd}
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
+iphoto 0 phj pulse({(light == 1) * (ilight - ipp / 2) + (light == 2) * iavg} {(light == 1) * (ilight + ipp / 2) + (light == 2) * iavg} 0 0.1n 0.1n 6.9n 14n)
 
 .control
 * supply current in power-down, dark, bench current applied
@@ -29,7 +31,7 @@ alterparam light=1
 reset
 tran 10n 2u
 let pd_over = v(pd) - v(vdd)
-meas tran pd_over_end find pd_over at=2u
+meas tran pd_over_end max pd_over from=1u to=2u
 let pdn_pd_level_mv = pd_over_end * 1000
 print pdn_pd_level_mv
 

@@ -4,12 +4,13 @@ Liftia PRBS7 eye at 1 Gb/s
 .include ../cells/la_input.spice
 .include fixture.inc
 .include prbs7_source.inc
-.param iavg=100u ipp=50u pdn=0
+.param iavg=100u ipp=50u pdn=0 lowgain=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn imon ibias pdn vdd 0 liftia
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
 
 .control
 * 20-bit lead-in and one measured period from the mean, noiseless

@@ -3,13 +3,14 @@ Liftia supply to differential output
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 
 * ac on the front end's own supply only
 vdd vdd 0 dc {vdd} ac 1
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn imon ibias pdn vdd 0 liftia
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
 iphoto 0 phj dc {iavg}
 
 .control

@@ -6,10 +6,11 @@ Liftia input stages and their bias sinks
 .include ../cells/tia_buffer.spice
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
 
 * the followers' vdd carries only the followers, and the core's vdd the post-amplifier's loads and the clamp latch
@@ -18,11 +19,13 @@ vddbuf vddbuf 0 {vdd}
 
 * core with the replica filter, the followers and the load as its next stages
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
-xfilter vdd vddl vddb 0 tia_filter
-xcore pd boostm boostm boostr boostr rgcm rep postp postn sg vbn vbd pdn vddl vddb vddcore 0 tia_core
+xfilter vdd vddl vddb lowgain 0 tia_filter
+xcore pd boostm boostm boostr boostr rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vddcore 0 tia_core
 
 * loop-sink gate for the clamp latch alone, well above its floor, so the main input's clamp is released
 vsg sg 0 1.0
+* second loop-sink gate off in the normal mode and at sg in the high-input mode, as the offset block drives it
+vsg2 sg2 0 {lowgain*1.0}
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vddbuf 0 tia_buffer
 
@@ -65,7 +68,7 @@ let ratio_main = sink_main_ua / ibench_ua
 let ratio_pre = sink_pre_ua / ibench_ua
 let input_v = v(pd)
 let output_v = v(rgcm)
-let drop_rb_v = v(vdd) - v(boostm)
+let drop_rb_v = v(vddb) - v(boostm)
 let postamp_cm_v = (v(postp) + v(postn)) / 2
 let buffer_cm_v = (v(outp) + v(outn)) / 2
 print ibench_ua sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main ratio_pre

@@ -3,14 +3,15 @@ Liftia power-up from 0 V
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 .param live=0 tstep=240u istep=2u
 
 * supplies ramp from 0 V over 10 us, or start at vdd for the live reference
 vdd vdd 0 pwl(0 {vdd*live} 10u {vdd})
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 pwl(0 {vdd*live} 10u {vdd})
-xdut pd outp outn imon ibias pdn vdd 0 liftia
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
 iphoto 0 phj dc {iavg}
 
 * small photocurrent step to show that the front end has gain

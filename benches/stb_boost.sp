@@ -3,13 +3,14 @@ Liftia booster loop stability, main and replica
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 .param vmain=0 imain=0 vreplica=0 ireplica=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn boostm cgatem boostr cgater sg sg imon ibias pdn vdd 0 liftia_open
+xdut pd outp outn boostm cgatem boostr cgater sg sg imon ibias pdn lowgain vdd 0 liftia_open
 iphoto 0 phj dc {iavg}
 
 * Tian probes, driver side on boost, load side on cgate

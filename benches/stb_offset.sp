@@ -3,13 +3,14 @@ Liftia offset loop stability
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0
+.param iavg=100u pdn=0 lowgain=0
 .param vloop=0 iloop=0
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
-xdut pd outp outn boost boost boostr boostr ctl sg imon ibias pdn vdd 0 liftia_open
+xdut pd outp outn boost boost boostr boostr ctl sg imon ibias pdn lowgain vdd 0 liftia_open
 iphoto 0 phj dc {iavg}
 
 * Tian probe, OTA output on ctl, filter and sink gate on sg

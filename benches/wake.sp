@@ -3,7 +3,7 @@ Liftia input level over wake-up and power-up
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0 ilight=5u twake=2u ramp=0
+.param iavg=100u pdn=0 lowgain=0 ilow=5u ihigh=200u high=0 twake=2u ramp=0
 
 * supplies at vdd, or ramping from 0 V over 10 us when ramp is 1
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
@@ -11,18 +11,20 @@ vddload vddload 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 
 * power-down pin high until twake, then falling with a 1 ns edge
 vpdn pdn 0 pwl(0 {vdd*(1-ramp)} {twake} {vdd*(1-ramp)} {twake+1n} 0)
-xdut pd outp outn imon ibias pdn vdd 0 liftia
-iphoto 0 phj dc {ilight}
+vlowgain lowgain 0 pwl(0 {lowgain*vdd*(1-ramp)} 10u {lowgain*vdd})
+xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
+* light at ilow, or at ihigh when high is 1
+iphoto 0 phj dc {(1 - high) * ilow + high * ihigh}
 
 .control
-* wake-up from power-down, 5 uA and then 200 uA of light throughout
-alterparam ilight=5u
+* wake-up from power-down, at the low and then the high level of light throughout
+alterparam high=0
 reset
 tran 20n 40u 0 20n
 let pd_over = v(pd) - v(vdd)
 meas tran over_max max pd_over from=2u to=40u
 
-alterparam ilight=200u
+alterparam high=1
 reset
 tran 20n 40u 0 20n
 let pd_over = v(pd) - v(vdd)
@@ -32,14 +34,14 @@ meas tran over_max max pd_over from=2u to=40u
 * Below that no PMOS of the IP is on at ss_cold, the clamp can't conduct, and pd rides its drain
 * junction at most about 0.8 V above the rising supply.
 alterparam ramp=1
-alterparam ilight=5u
+alterparam high=0
 reset
 tran 20n 40u 0 20n
 let pd_over = v(pd) - v(vdd)
 meas tran tvalid when v(vdd)=1.2 rise=1
 meas tran over_max max pd_over from=$&tvalid to=40u
 
-alterparam ilight=200u
+alterparam high=1
 reset
 tran 20n 40u 0 20n
 let pd_over = v(pd) - v(vdd)

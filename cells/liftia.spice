@@ -4,16 +4,16 @@
 * takes them from signoff's cell netlist, because ngspice keeps the first .subckt of a name and a block
 * included here ahead of that netlist would hide the extracted tia_core.
 
-.subckt liftia_open pd outp outn boostm cgatem boostr cgater ctl sg imon ibias pdn vdd vss
+.subckt liftia_open pd outp outn boostm cgatem boostr cgater ctl sg imon ibias pdn lowgain vdd vss
 
 * bias
 xbias ibias vbn vbnc vbd pdn vdd vss tia_bias
 
 * filtered rails for the RGC loads
-xfilter vdd vddl vddb vss tia_filter
+xfilter vdd vddl vddb lowgain vss tia_filter
 
 * input stages and post-amplifier
-xcore pd boostm cgatem boostr cgater rgcm rep postp postn sg vbn vbd pdn vddl vddb vdd vss tia_core
+xcore pd boostm cgatem boostr cgater rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vdd vss tia_core
 
 * replica filter, about 22 MHz against the 1.6 kohm replica load
 * It returns to vddl, the rail of both loads, so rep follows the same ripple as rgcm.
@@ -23,7 +23,7 @@ xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd vss tia_buffer
 
 * offset loop, sinking at the main input, and the average-current monitor
-xoffset outp outn ctl sg pd imon cgater vbn vbnc vbd pdn vdd vss tia_offset
+xoffset outp outn ctl sg sg2 pd imon cgater vbn vbnc vbd pdn lowgain vdd vss tia_offset
 
 * estimated wire loads between blocks
 cwpd pd vss 10f
@@ -36,6 +36,6 @@ cwoutn outn vss 20f
 cwsg sg vss 5f
 .ends liftia_open
 
-.subckt liftia pd outp outn imon ibias pdn vdd vss
-xopen pd outp outn boost boost boostr boostr sg sg imon ibias pdn vdd vss liftia_open
+.subckt liftia pd outp outn imon ibias pdn lowgain vdd vss
+xopen pd outp outn boost boost boostr boostr sg sg imon ibias pdn lowgain vdd vss liftia_open
 .ends liftia

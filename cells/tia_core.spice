@@ -3,12 +3,18 @@
 .include tia_rgc.spice
 .include tia_postamp.spice
 
-.subckt tia_core inm boostm cgatem boostr cgater rgcm rep outp outn sg vbn vbd pdn vddl vddb vdd vss
+.subckt tia_core inm boostm cgatem boostr cgater rgcm rep outp outn sg sg2 vbn vbd pdn lowgain vddl vddb vdd vss
 
 * power-down input
 * The booster switches take the complement (en, high in normal operation) straight from the pin.
 xmpdnn en pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdnp en pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* lowgain input, true (hion) and complement (hioff)
+xmlgn1 hioff lowgain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlgp1 hioff lowgain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlgn2 hion hioff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlgp2 hion hioff vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * bias-not-good detector
 * nbg stays high until both vbd and vbn pass about a threshold voltage. The stack is a vbn finger under
@@ -37,6 +43,14 @@ xmfo trip fref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.
 xmfc trip sg sfloor vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 10 kohm, ten times the loop sink's w=5.73 l=16.4
 xrfc sfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=20.15
+* One finger of the second loop-sink section (gate sg2, ten fingers over a third of the loop sink's
+* resistor) over a third of this copy's resistor copies a tenth of that section too.
+xmfc2 trip sg2 sfloor2 vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=6.18 ps=6.18
+xrfc2 sfloor2 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.97
+* In the high-input mode five more vbn fingers raise the floor to about 0.6 mA, the input sinks' share
+* of 1 mA of light, so the clamp holds through the wake-up until the loop takes the rest.
+xmfn2 fref vbn fsw vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfsw fsw hion vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main clamp latch
 * hold = pdn or nbg or (hold and trip). pdn or a bias not yet good sets it, so its state at power-up is
@@ -56,8 +70,8 @@ xmlin hold mcl vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmlip hold mcl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * main and replica input stages
-xmain inm rgcm boostm cgatem vbd en mcl vddl vddb vdd vss tia_rgc
-xreplica inr rep boostr cgater vbd en rcl vddl vddb vdd vss tia_rgc
+xmain inm rgcm boostm cgatem vbd en mcl hion hioff vddl vddb vdd vss tia_rgc
+xreplica inr rep boostr cgater vbd en rcl hion hioff vddl vddb vdd vss tia_rgc
 
 * replica pre-offset sink, about 33 uA
 * Three fingers of the vbd reference's own w=2 finger. Its resistor is not scaled with the vbd reference,

@@ -1,6 +1,6 @@
 * Liftia offset-loop integrator and sink
 
-.subckt tia_offset senp senn ctl sg drain imon vcas vbn vbnc vbd pdn vdd vss
+.subckt tia_offset senp senn ctl sg sg2 drain imon vcas vbn vbnc vbd pdn lowgain vdd vss
 
 * The first stage folds into an NMOS mirror and the second stage is an NMOS common-source device, so o1,
 * ctl and sg are referred to vss, the sink's own source, and not to vdd.
@@ -90,6 +90,44 @@ xmsink9 drain sg ssink vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12
 * would see, to a quarter of a 1.41 um one.
 xrsink ssink vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 
+* second loop-sink section, for the high-input mode and for overload
+* Three times the first section at the same gate: 10 fingers of w=2.7 l=0.15 for three times its W/L,
+* over three of its resistors in parallel. Its gate sg2 is sg in the high-input mode, where it takes
+* three quarters of the mode's light and sg stays in the normal mode's range, and sg3 in the normal mode.
+* The resistors set the current, so the short channel costs no ratio and puts only 27 um of drain on
+* the input.
+xmsec drain sg2 ssec vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 m=10 ad=0.78 as=0.78 pd=6.18 ps=6.18
+xrsec0 ssec vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrsec1 ssec vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrsec2 ssec vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+
+* overload section, seven times the first, gate sg3 in both modes
+* With the second section it takes about 1 mA of light in the normal mode once sg passes the follower's
+* shift, with sg 0.1 V below the rail at ss_cold. The second section alone gave only about 0.3 mA with
+* sg at the rail there. It stays off in the high-input mode, so the mode's loop gain and the offset-loop
+* hump don't grow with it.
+xmovl drain sg3 sovl vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 m=10 ad=1.83 as=1.83 pd=12.88 ps=12.88
+xrovl0 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl1 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl2 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl3 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl4 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl5 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+xrovl6 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+
+* sg shifted down by a follower on one vbn finger
+* An lvt follower of the sinks' own length drops about 0.67 V at 10 uA in the normal range, which keeps
+* both sections off there at every corner (at most about 3 uA at ss_hot), and about 0.78 V with sg near
+* the rail, where they carry the overload.
+xmsf vdd sg sg3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsfb sg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* second section's gate, sg3 in the normal mode and sg in the high-input mode
+xmsgn sg lg_t sg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsgp sg lg_b sg2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsfn sg3 lg_b sg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmsfp sg3 lg_t sg2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * monitor: a tenth of the loop sink
 * One finger of the sink over ten series copies of its resistor, heads included, so the ratio holds at
 * every corner.
@@ -104,6 +142,15 @@ xrcopy6 rcopy6 rcopy7 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrcopy7 rcopy7 rcopy8 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrcopy8 rcopy8 rcopy9 vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 xrcopy9 rcopy9 vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
+
+* monitor: a tenth of the second and overload sections, in both modes
+* One finger of each over ten times its share of resistor, never the extra input bias sinks, which are
+* matched on main and replica and so take no loop current. 3.3 and 1.43 kohm are single bodies of 57.66
+* and 23.98 um.
+xmscopy xcopy sg2 sscopy vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.78 as=0.78 pd=6.18 ps=6.18
+xrscopy sscopy vss vss sky130_fd_pr__res_high_po w=5.73 l=57.66
+xmocopy xcopy sg3 socopy vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.83 as=1.83 pd=12.88 ps=12.88
+xrocopy socopy vss vss sky130_fd_pr__res_high_po w=5.73 l=23.98
 
 * monitor: a tenth of the replica's pre-offset balance
 * An exact copy of the pre-offset sink in tia_core, finger by finger, its current divided by ten in a PMOS
@@ -139,9 +186,17 @@ xminv1p pdn_b pdn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xminv2n pdn_t pdn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xminv2p pdn_t pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power down: output and sink gate to vss, PMOS gates to vdd
+* lowgain input, true and complement
+xmlg1n lg_b lowgain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg1p lg_b lowgain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlg2n lg_t lg_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmlg2p lg_t lg_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power down: output and sink gates to vss, PMOS gates to vdd
 xmoffctl ctl pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffsg sg pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffsg2 sg2 pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoffsg3 sg3 pdn_t vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffpb pb pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffpbl pbl pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoffpd pdiode pdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

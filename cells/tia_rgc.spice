@@ -1,6 +1,6 @@
 * Liftia regulated-cascode input stage
 
-.subckt tia_rgc in out boost cgate vbd switch clamp vddl vddb vdd vss
+.subckt tia_rgc in out boost cgate vbd switch clamp hion hioff vddl vddb vdd vss
 
 * common-gate device
 * gm/ID 19 at 6 uA/um, fT 11 GHz; its 55 fF of gate load puts the booster drain pole near 0.7 GHz with RB
@@ -36,8 +36,28 @@ xms in vbd sdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=22 ad=0.58 as=0.58 pd=4.
 xrs1 sdeg rs_middle vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 
+* high-input mode: RD shunt
+* One PMOS from vddl, its source on the rail so that its gate swings the whole supply: about 0.9 kohm at
+* tt (0.6 to 0.93 kohm of RD in all over the corners), so M1's 0.69 mA drops no more than the normal
+* mode's 0.25 mA. A switch in series with a resistor would need about eight times the width for the same
+* on resistance, and its drain or the resistor's body on the output cost 5 to 14 % of the normal-mode
+* bandwidth; this one costs about 1 %.
+xmhsh out hioff vddl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* high-input mode: extra input bias sink
+* Twice the normal sink, 44 fingers over the two halves twice in parallel, 0.44 mA, so M1 carries
+* about 0.69 mA and stays on at 1.5 mA peaks of light. The switch in its drain keeps the 88 um of sink
+* drain off the input in the normal mode; 10/0.15 drops about 30 mV at 0.44 mA.
+xmhsw in hion hsd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmhs hsd vbd hdeg vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=44 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrhs1 hdeg hs_middle1 vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+xrhs2 hs_middle1 vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+xrhs3 hdeg hs_middle2 vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+xrhs4 hs_middle2 vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
+
 * power-down clamp to vdd
-* With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent, about
-* 230 ohm at ss 1.71 V (46 mV at 200 uA). It adds about 8 fF to the input when off.
-xmclamp in clamp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* With the booster off, cgate rests at vddb and M1 is off, so the clamp carries the photocurrent.
+* 24/0.15 is about 170 ohm at ss 85 C, so pd stays within 0.3 V of vdd at 1.5 mA peaks in the
+* high-input mode. It adds about 12 fF to the input when off.
+xmclamp in clamp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 .ends tia_rgc

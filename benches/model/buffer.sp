@@ -3,9 +3,10 @@ Liftia model: tia_buffer into its loads
 * The model bench puts the corner header, the cell netlist and the core's output levels (postp_v,
 * postn_v, pd_v, sg_v) ahead of these lines.
 
-.param pdn=0
+.param pdn=0 lowgain=0
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vimon imon 0 0.9
 vcas vcas 0 1.2
 vddload vddload 0 {vdd}
@@ -22,7 +23,7 @@ xbuf inp inn outp outn vbn vdd 0 tia_buffer
 iload 0 ibload 20u
 ribload ibload 0 10meg
 xload outp outn vddload 0 ibload la_input
-xoffset outp outn ctl ctl held imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset outp outn ctl ctl sg2 held imon vcas vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 vheld held 0 {pd_v}
 cwoutp outp 0 20f
 cwoutn outn 0 20f

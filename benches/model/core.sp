@@ -2,19 +2,20 @@ Liftia model: tia_core with its loads, offset loop open
 
 * The model bench puts the corner header, the cell netlist, the fixture and iavg ahead of these lines.
 
-.param pdn=0
+.param pdn=0 lowgain=0
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vddload vddload 0 {vdd}
 iphoto 0 phj dc {iavg} ac 1
 
 * blocks around the core, as in the top level
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
-xfilter vdd vddl vddb 0 tia_filter
-xcore pd boost boost boostr boostr rgcm rep postp postn sg vbn vbd pdn vddl vddb vdd 0 tia_core
+xfilter vdd vddl vddb lowgain 0 tia_filter
+xcore pd boost boost boostr boostr rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vdd 0 tia_core
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
-xoffset outp outn ctl sg pd imon boostr vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset outp outn ctl sg sg2 pd imon boostr vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 
 * wire loads of the top level
 cwpd pd 0 10f

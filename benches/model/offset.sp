@@ -3,9 +3,10 @@ Liftia model: tia_offset integrator and sink
 * The model bench puts the corner header, the cell netlist and the levels of the closed loop (outp_v,
 * outn_v, pd_v, sg_v) ahead of these lines.
 
-.param pdn=0
+.param pdn=0 lowgain=0
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
+vlowgain lowgain 0 {lowgain*vdd}
 vimon imon 0 0.9
 vcas vcas 0 1.2
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
@@ -14,7 +15,7 @@ ribench ibias 0 10meg
 
 * hold the sink drain at the input level
 vdrain drain 0 {pd_v}
-xoffset senp senn sg sg drain imon vcas vbn vbnc vbd pdn vdd 0 tia_offset
+xoffset senp senn sg sg sg2 drain imon vcas vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 
 * drive the inputs at the followers' levels, whose own noise the buffer bench gives
 * A DC-only servo through the 1 F capacitor adds sg - sg_v to senn, so the operating point holds the sink
