@@ -4,6 +4,7 @@ Liftia power-down and wake-up
 .include ../cells/la_input.spice
 .include fixture.inc
 .param iavg=100u pdn=0 lowgain=0 light=0 ilight=200u ipp=0 twake=1
+.csparam ipp_set={ipp}
 * light 0 is dark, 1 the power-down test level ilight, 2 the mean photocurrent iavg
 * At light 1, ipp is a square wave of 7 ns bits about ilight, the longest run of PRBS7, so pd settles at its peaks.
 
@@ -35,7 +36,8 @@ meas tran pd_over_end max pd_over from=1u to=2u
 let pdn_pd_level_mv = pd_over_end * 1000
 print pdn_pd_level_mv
 
-* wake-up with the mean photocurrent present throughout
+* wake-up with the mean photocurrent present throughout, unless a level at peaks of light alone is asked for
+if ipp_set = 0
 alterparam light=2
 alterparam twake=5u
 reset
@@ -46,5 +48,6 @@ let settle_error = abs(vod - vod_end)
 meas tran t_settled when settle_error=4m cross=last
 let wake_time_us = (t_settled - 5u) * 1e6
 print wake_time_us
+end
 .endc
 .end

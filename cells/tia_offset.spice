@@ -175,10 +175,11 @@ xmpdiv9 pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.3
 xmpout xcopy pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * monitor cascode into the pin
-* Both cascodes take the replica's common-gate bias (vcas) and run near its current density, so xcopy
-* and pdiode_c sit at the replica input's level, which is the level of pd, at every corner. The pin can
-* then go from 0.9 to 1.5 V.
-xmcasc imon vcas xcopy vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Both cascodes take the replica's common-gate bias (vcas), so xcopy and pdiode_c sit near the replica
+* input's level, which is the level of pd, at every corner. The pin can then go from 0.9 to 1.5 V.
+* w=8 carries the high-input mode's 100 uA at about the replica M1's density; at w=4 the copy of the
+* first section fell out of saturation at ss_hot and 1 mA.
+xmcasc imon vcas xcopy vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down input, true and complement
 xminv1n pdn_b pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -33,10 +33,13 @@ def read(folder, corner):
     return found
 
 
-def run(config, bench, corner, root=ROOT):
-    """Run one bench at one corner; return its figures by where, and the rows it missed."""
-    done = subprocess.run(["signoff", "sim", config, bench, "--corner", corner], cwd=root,
-                          capture_output=True, text=True)
+def run(config, bench, corner, root=ROOT, at=(), label=None):
+    """Run one bench at one corner, with parameters set by at; return its figures by where, and the rows it missed."""
+    folder = Path(root, "build", "signoff", f"{Path(config).stem}.sim.{label or bench}")
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)]
+    for setting in at:
+        command += ["--at", setting]
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True)
     text = done.stdout + done.stderr
 
     # A missed row exits non-zero with its figures; anything else that fails is an error
@@ -44,4 +47,4 @@ def run(config, bench, corner, root=ROOT):
     if done.returncode and not missed:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimError(f"sim: {bench} at {corner} in {root} failed (exit {done.returncode})\n{tail}")
-    return read(Path(root, "build", "signoff", f"{Path(config).stem}.sim.{bench}", "spec", bench), corner), missed
+    return read(folder / "spec" / bench, corner), missed

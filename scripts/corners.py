@@ -17,6 +17,11 @@ def corners():
     return found
 
 
+def crossing_names():
+    """The names of the crossings' corners."""
+    return {entry["name"] for entry in tomllib.loads(CROSSINGS.read_text())["corner"]}
+
+
 def header(corner):
     """Model lines, temperature and vdd for one corner entry."""
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")

@@ -28,6 +28,15 @@ TRIODE = {
     "xmli": "clamp latch",
     "xmfo": "floor comparator",
     "xmfc": "floor comparator",
+    "xmfsw": "floor switch",
+    "xmlg": "lowgain inverter",
+    "xmhsh": "RD shunt",
+    "xmhsw": "extra sink switch",
+    "xmbyp": "load-rail bypass",
+    "xmsg": "sink gate pass gate",
+    "xmsfb": "sink gate follower's bias, in triode while sg is low",
+    "xmsfn": "sink gate pass gate",
+    "xmsfp": "sink gate pass gate",
 }
 BLOCKS = ("tia_bias", "tia_core", "tia_filter", "tia_buffer", "tia_offset", "la_input")
 
@@ -65,16 +74,30 @@ def devices(cells, top_instances):
     return found
 
 
-def deck(corner, paths, iavg, cells):
-    """An operating-point deck that prints each device's bias."""
-    lines = [f"* headroom at {corner['name']}", corner_table.header(corner), f".param iavg={iavg}",
-             *[f".include {cells}/{block}.spice" for block in BLOCKS], f".include {cells}/liftia.spice",
-             f".include {ROOT}/benches/fixture.inc", "vdd vdd 0 {vdd}", "vddload vddload 0 {vdd}",
-             "vpdn pdn 0 0", "xdut pd outp outn imon ibias pdn vdd 0 liftia", "iphoto 0 phj dc {iavg}", ".control", "op"]
+def deck(corner, paths, iavg, lowgain, folder):
+    """The ac bench's own deck at one point, with its analyses swapped for one that prints each device's bias.
+
+    The deck comes from signoff with the schematics, so the headroom is read at the operating point that
+    the benches themselves find; the clamp latch and the offset loop make the DC problem multistable, and
+    a deck with the same parts in another order can converge elsewhere.
+    """
+    config = "signoff/crossings.toml" if corner in corner_table.crossing_names() else "signoff/liftia.toml"
+    done = subprocess.run(["signoff", "sim", config, "ac", "--schematic", "--corner", corner, "--at", f"iavg={iavg}",
+                           "--at", f"lowgain={lowgain}", "--out", str(folder), "-j", "1"],
+                          cwd=ROOT, capture_output=True, text=True)
+    runs = sorted(folder.glob("spec/ac/*/run.sp"))
+    if len(runs) != 1:
+        raise SystemExit(f"headroom: signoff made no ac deck at {corner} (exit {done.returncode})\n{done.stdout[-2000:]}")
+    text = runs[0].read_text()
+    if "\n.control" not in text:
+        raise SystemExit(f"headroom: {runs[0]} has no control section")
+    lines = [text.split("\n.control")[0], ".control", "op",
+             "let drop_rb_main = v(xdut.xopen.vddb) - v(xdut.boost)",
+             "let drop_rb_replica = v(xdut.xopen.vddb) - v(xdut.boostr)", "print drop_rb_main drop_rb_replica"]
     for path in paths:
         lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "gm", "vds", "vgs", "vth", "vdsat")))
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return runs[0].parent, "\n".join(lines) + "\n"
 
 
 def parse(text, paths):
@@ -90,7 +113,8 @@ def parse(text, paths):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["ss_cold", "ss_hot"])
-    parser.add_argument("--iavg", default="5e-6 2e-4")
+    parser.add_argument("--iavg", default="5e-6 2e-4", help="averages of the normal mode")
+    parser.add_argument("--iavg-high", default="1e-4 1e-3", help="averages of the high-input mode")
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--out", default=str(ROOT / "build" / "headroom"))
     arguments = parser.parse_args()
@@ -103,23 +127,31 @@ def main():
     short = []
 
     # Run one operating point per corner and current
+    points = [(0, iavg) for iavg in arguments.iavg.split()] + [(1, iavg) for iavg in arguments.iavg_high.split()]
     for name in arguments.corners:
-        for iavg in arguments.iavg.split():
-            tag = f"{name}_iavg{iavg}"
+        for lowgain, iavg in points:
+            tag = f"{name}_iavg{iavg}" + ("_lowgain" if lowgain else "")
             print(f"headroom: running {tag}")
-            (out / f"{tag}.sp").write_text(deck(table[name], paths, iavg, Path(arguments.cells).resolve()))
-            done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=out, capture_output=True, text=True)
+            where, text = deck(name, paths, iavg, lowgain, (out / tag).resolve())
+            (where / "headroom.sp").write_text(text)
+            (where / ".spiceinit").write_text((out / ".spiceinit").read_text())
+            done = subprocess.run(["ngspice", "-b", "headroom.sp"], cwd=where, capture_output=True, text=True)
             (out / f"{tag}.log").write_text(done.stdout + done.stderr)
             if done.returncode or re.search(r"(?mi)^\s*error", done.stdout + done.stderr):
                 raise SystemExit(f"headroom: ngspice failed at {tag}; see {out / tag}.log")
             values = parse(done.stdout, paths)
+            drops = dict(re.findall(r"^(drop_rb_\w+)\s*=\s*(\S+)", done.stdout, re.M))
+            if len(drops) != 2:
+                raise SystemExit(f"headroom: no RB drop printed at {tag}")
+            print(f"headroom: RB drop from vddb, main {float(drops['drop_rb_main']):.3f} V, "
+                  f"replica {float(drops['drop_rb_replica']):.3f} V")
 
             # List every conducting device, smallest margin first
             rows = []
             for path in paths:
                 bias = values[path]
                 margin = abs(bias["vds"]) - abs(bias["vdsat"])
-                conducting = abs(bias["vgs"]) > abs(bias["vth"]) - 0.1
+                conducting = abs(bias["vgs"]) > abs(bias["vth"]) - 0.1 and abs(bias["id"]) > 1e-7
                 rows.append((margin, path, bias, conducting))
             rows.sort()
             print(f"{'device':58s} {'id uA':>8s} {'gm/id':>6s} {'vds':>7s} {'vdsat':>7s} {'margin':>7s}")
