@@ -18,7 +18,7 @@ Ports
 
 The top cell is liftia in cells/liftia.spice. The blocks it instantiates are tia_bias, tia_filter, tia_core,
 tia_buffer and tia_offset, with a MIM capacitor on the replica output. The subcircuit's port order is
-``pd outp outn imon ibias pdn vdd vss``.
+``pd outp outn imon ibias pdn lowgain vdd vss``.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,8 @@ tia_buffer and tia_offset, with a MIM capacitor on the replica output. The subci
    * - pd
      - in
      - Photodiode anode. The photocurrent flows into the pin, 10 to 100 uA peak-to-peak, with an average of
-       5 to 200 uA that is never below half the peak-to-peak. The offset loop can only sink current here.
+       5 to 200 uA that is never below half the peak-to-peak, or 100 uA to 1 mA peak-to-peak and average in
+       the high-input mode. The offset loop can only sink current here.
    * - outp, outn
      - out
      - Differential output, DC coupled into the input pair of the limiting amplifier. outp rises with light.
@@ -44,6 +45,9 @@ tia_buffer and tia_offset, with a MIM capacitor on the replica output. The subci
    * - pdn
      - in
      - 1.8 V CMOS power-down, high to power down. Tie it to vss for normal operation.
+   * - lowgain
+     - in
+     - 1.8 V CMOS mode select, high for the high-input mode. Tie it to vss if you never use the mode.
    * - vdd
      - supply
      - 1.71 to 1.89 V
@@ -395,6 +399,34 @@ From ``signoff run signoff/core.toml`` in the same run, on tia_core alone.
      - met
 
 .. end of figures
+
+High-input mode
+~~~~~~~~~~~~~~~
+
+With lowgain high, a PMOS from vddl shunts each RGC load, an extra input bias sink of 0.44 mA is switched onto
+each input through an NMOS in its drain, and a PMOS bypasses tia_filter's load-rail resistor so that the
+boosters keep their current. M1 then carries about 0.69 mA and stays on at 1.5 mA peaks of light, and the load
+falls from 1.6 kohm to about 0.56 kohm at tt (0.47 to 0.93 kohm over the corners), for about 11 dB less
+transimpedance. The main and replica stages switch alike, so the extra sinks take no loop current and imon
+still reads a tenth of the light. A second loop-sink section, three times the first, takes its gate from sg in
+the mode, so the loop sink carries 1 mA with sg in its normal range.
+
+In the normal mode the second section and an overload section, seven times the first, take their gate from sg
+shifted down by a follower (about 0.67 V in the normal range, 0.78 V near the rail). Both stay off through the
+normal range, at most about 3 uA at ss_hot and 233 uA, and take the light once sg passes the shift. 1 mA of
+light in the normal mode therefore leaves pd at its normal level while you read imon and raise lowgain (row
+overload_pd_level). Note that the offset loop slews sg at only about 30 mV/us. Light that rises more than
+0.25 mA above the loop sink faster than that, for example from 0.1 to 1 mA in 10 us, takes pd to the clamp's
+junction until the loop catches up. The row reads a rise over 50 us.
+
+Select the mode from the imon reading, with a gap between the two switching points so that the choice doesn't
+chatter. @@SWITCHING@@
+
+@@OVERLOAD@@
+
+The rows whose names begin with hi\_ give every figure of the mode at each corner, in the table of this
+design's rows below. mode_change gives the time until the output has settled within 4 mV after lowgain
+changes either way at 200 uA. The switches' off capacitance and leakage are in every normal-mode figure.
 
 Power-down
 ~~~~~~~~~~

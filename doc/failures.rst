@@ -247,3 +247,39 @@ carried only about two thirds of its current, and the offset OTA lifted sg past 
 pd then rode the clamp's junction at 0.7 V above vdd for 0.25 us. The floor is now 100 uA, which covers
 the rest of 200 uA of light, and pd stays within 0.1 V of vdd over the power-up at every corner and
 crossing.
+
+Load shunt on the output
+------------------------
+The high-input mode's first RD shunt was an 800 ohm resistor in series with a pfet_01v8 switch. With the
+switch on the rail side, the resistor's body and the switch's drain hung on rgcm when off, and the normal-mode
+bandwidth at tt fell from 918 to 807 MHz on the schematic. With the switch on the output side its drain cost
+less, but its source then sat near rgcm, about 1.3 V, so a 5 um switch was weak and left rgcm at 0.87 V in
+the mode at ss_cold. The shunt is now one 8/0.15 PMOS with its source on vddl, so its gate swings the whole
+supply. With every part of the mode in place the normal-mode bandwidth at tt is 874 MHz on the schematic,
+against 918 MHz before the mode.
+
+Second loop-sink section too weak for overload
+----------------------------------------------
+A single second section of four times the first, on sg shifted down by a follower in the normal mode, carried
+only about 0.3 mA with sg at the rail at ss_cold, so 1 mA of light still left the loop short. Eight times the
+first carried enough, but in the high-input mode it raised the loop gain and the offset-loop hump to 2.2 dB of
+peaking at ss_cold against 1.5 dB. The section on sg in the mode is now three times the first, and an
+overload section of seven times the first stays on the follower in both modes. The follower's shift can't
+be made smaller instead, because at ss_hot sg already stands about 0.65 V above the point where the section
+starts to conduct at the top of the normal range.
+
+Monitor copy short at 1 mA
+--------------------------
+At 100 uA of monitor current the w=4 cascode needed more gate drive than the replica's M1, so the copy's
+drain fell 4 mV below saturation at ss_hot in the high-input mode. The cascode is now w=8, which also
+brings the normal-mode drains closer to pd.
+
+Clamp latch released early at power-up
+--------------------------------------
+With the high-input mode's parts in the core, the power-up from 0 V with 200 uA of light at tt read 302 mV
+above vdd on the extracted core, against 300 mV. The floor comparator's output trip has no defined level
+until vbn is up, and with the new floor devices on it, it sat near mid-rail as vdd passed 1 V. When the
+bias-good detector then fell, the latch could not hold through trip, the main clamp let go at about 1.05 V of
+supply, and pd rode the clamp's junction until the offset loop caught up. A pull-up of 0.42/8, like the
+detector's, now holds trip high until the reference is on, and the same bench reads under 70 mV at every
+corner.

@@ -127,7 +127,7 @@ def conditions(where):
             amount = float(value)
         except ValueError:
             raise DatasheetError(f"can't read the point {point!r} of {where!r}") from None
-        words.append(f"{name} {amount * 1e6:g} uA" if name in ("iavg", "ipp") else f"{name} {amount:g}")
+        words.append(f"{name} {amount * 1e6:g} uA" if name in ("iavg", "ipp", "ilight", "ihigh") else f"{name} {amount:g}")
     if statistic:
         words.append(statistic.replace("3sigma", "3 sigma"))
     return ", ".join(words)

@@ -77,9 +77,8 @@ def devices(cells, top_instances):
 def deck(corner, paths, iavg, lowgain, folder):
     """The ac bench's own deck at one point, with its analyses swapped for one that prints each device's bias.
 
-    The deck comes from signoff with the schematics, so the headroom is read at the operating point that
-    the benches themselves find; the clamp latch and the offset loop make the DC problem multistable, and
-    a deck with the same parts in another order can converge elsewhere.
+    The deck comes from signoff with the schematics, so the headroom is read with the benches' own models,
+    options and netlist order, at the operating point that the ac bench itself finds.
     """
     config = "signoff/crossings.toml" if corner in corner_table.crossing_names() else "signoff/liftia.toml"
     done = subprocess.run(["signoff", "sim", config, "ac", "--schematic", "--corner", corner, "--at", f"iavg={iavg}",

@@ -1,6 +1,6 @@
 # Liftia
 
-Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reach optical receiver in SKY130. The photodiode drives a regulated-cascode input stage, in which a common-source booster with a res_high_po load drives the gate of the common-gate device and multiplies its gm, so the input pole stays high against the 250 fF of the photodiode and its pad. A replica input stage with no photocurrent sets the reference level. A resistively loaded post-amplifier takes both stage outputs, and two source followers drive the input pair of the limiting amplifier that follows. An offset loop integrates the buffered output and sinks the average photocurrent at the main input. Every bias current is mirrored from a 10 uA bench current. A pin powers the IP down, and a monitor pin sinks a tenth of the average photocurrent. The loads of both input stages hang on filtered rails, so a supply ripple reaches them alike.
+Liftia is a 1 Gb/s pseudo-differential transimpedance front end for a short-reach optical receiver in SKY130. The photodiode drives a regulated-cascode input stage, in which a common-source booster with a res_high_po load drives the gate of the common-gate device and multiplies its gm, so the input pole stays high against the 250 fF of the photodiode and its pad. A replica input stage with no photocurrent sets the reference level. A resistively loaded post-amplifier takes both stage outputs, and two source followers drive the input pair of the limiting amplifier that follows. An offset loop integrates the buffered output and sinks the average photocurrent at the main input. Every bias current is mirrored from a 10 uA bench current. A pin powers the IP down, a pin selects a high-input mode that takes up to 1 mA peak-to-peak at about 11 dB less transimpedance, and a monitor pin sinks a tenth of the average photocurrent. The loads of both input stages hang on filtered rails, so a supply ripple reaches them alike.
 
 The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, the bring-up levels and every figure at every corner.
 
@@ -13,20 +13,23 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
        │                                                          │
        ├── clamp to vdd ◄── clamp latch ◄── pdn, bias good, loop-sink floor
        │                                                          │
-       └── loop sink ◄── sg ◄── OTA integrator (offset loop) ◄─────┘
-                          └──► monitor copy ──► imon (iavg/10)
+       ├── loop sink ◄── sg ◄── OTA integrator (offset loop) ◄─────┘
+       ├── second section ◄── sg2 (sg, or sg3 in the normal mode)
+       ├── overload section ◄── sg3 (sg less a follower's shift)
+       │                  └──► monitor copies ──► imon (iavg/10)
+       └── extra input sink (high-input mode), RD shunts on both stages
 
-  ibias (10 uA) ── tia_bias ── vbn, vbnc, vbd to every block;  pdn ── every block
+  ibias (10 uA) ── tia_bias ── vbn, vbnc, vbd to every block;  pdn, lowgain ── every block that uses them
 ```
 
 | Cell | File | Content |
 |---|---|---|
-| tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink |
+| tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink, and for the high-input mode a PMOS shunt across the load and a switched extra bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
-| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the main clamp's latch with its bias-good detector and loop-sink floor, the replica's pre-offset sink (about 33 uA), tia_postamp; drawn |
-| tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor |
+| tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the main clamp's latch with its bias-good detector and loop-sink floor, the replica's pre-offset sink (about 33 uA), tia_postamp, the lowgain inverters and the floor's high-input switch; drawn |
+| tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor, and a PMOS that bypasses the load rail's resistor in the high-input mode |
 | tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
-| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the average-current monitor, power-down |
+| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the second and overload loop-sink sections with the follower and pass gates for their gates, the average-current monitor, power-down |
 | tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters, power-down |
 | la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load |
 | liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia) |
@@ -38,6 +41,7 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
 | imon | out | average-current monitor, sinks iavg/10 from a pin held at 0.9 to 1.5 V |
 | ibias | in | 10 uA bench current into a self-biased NMOS cascode; the pin sits at 1.0 to 1.14 V |
 | pdn | in | 1.8 V CMOS, high powers the IP down |
+| lowgain | in | 1.8 V CMOS, high selects the high-input mode |
 | vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
 ## Results
@@ -111,11 +115,13 @@ The two plots come from `make plots` at commit 915d60b.
 
 tia_core is drawn by scripts/layout_tia_core.py. The MOS and res_high_po cells come from the kit's Magic generators, which the script runs into build/layout. It then places the cells and draws every wire, via, tap strip and port label with gdstk, and writes build/gds/tia_core.gds. Neither file is committed.
 
-The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, two rows of the bias sinks MS, the boosters MB, the common-gate devices M1, the loads RD (5.73 um wide, with their vddl, rgcm and rep heads next to the M1 drains), the booster power-down switches xmsw and the power-down clamps xmclamp. RE and RB lie in a strip beside the MOS rows under RD's overhang, RE at the bottom and RB next to the booster row. The RS and RD rows are wider than the column. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column beside the strip holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair (l=0.5) as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the 5.73 um loads. rgcm and rep each take two wires, one from the M1 drains to RD and one from RD to the quad's gates.
+The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, the four rows of the high-input mode's extra sinks, two rows of the bias sinks MS, the extra sinks' switches, the boosters MB, the common-gate devices M1, the RD shunts in an n-well row of their own, the loads RD (5.73 um wide, with their vddl, rgcm and rep heads next to the M1 drains), the booster power-down switches xmsw and the power-down clamps xmclamp. RE and RB lie in a strip beside the MOS rows under RD's overhang, RE at the bottom and RB next to the booster row. The RS and RD rows are wider than the column. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column beside the strip holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair (l=0.5) as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the 5.73 um loads. rgcm and rep each take two wires, one from the M1 drains to RD and one from RD to the quad's gates.
+
+The high-input mode's extra sinks are drawn in the same w=2 l=0.5 fingers as MS, in four rows whose units alternate main, replica, replica, main and replica, main, main, replica, with dummies at the row ends, so each copy has 44 fingers. Their first series resistor pair extends the RS row to ten units, and the second pair is a four-unit row of its own under the post-amplifier. The extra sinks' switches and the two RD shunts each form a main, replica, replica, main row with dummies. The clamps are two units of six w=2 fingers a side, 24/0.15 um.
 
 The power-down inverter sits at the right end of the switch and clamp rows, its NMOS beside the switches and its PMOS beside the clamps. Its output en runs on one met3 wire to the switch row's gate track, and its input is the pin pdn. The clamp row and the inverter's PMOS lie in one n-well between two n-tap strips on vdd, which met1 rails join at both ends and a met3 wire joins to the vdd pin.
 
-A band over both columns holds the clamp control: an NMOS row under a PMOS row in an n-well between n-taps on vdd. The replica clamp's NOR and the main clamp's latch sit at the left of both rows with their gates in the same order, so the met3 wires between the rows stay short. The NMOS row goes on with the bias-good detector, the one-finger copy of the loop sink on sg and the vbn finger of the floor, with the floor copy's resistor lying to their right. The PMOS row holds the detector's pull-up and the floor mirror, its two devices interdigitated by unit between dummies. The main clamps take the latch's output mcl and the replica clamps the NOR's output rcl, while the booster switches keep en.
+A band over both columns holds the clamp control: an NMOS row under a PMOS row in an n-well between n-taps on vdd. The replica clamp's NOR and the main clamp's latch sit at the left of both rows with their gates in the same order, so the met3 wires between the rows stay short. The NMOS row goes on with the bias-good detector, the one-finger copy of the loop sink on sg and the vbn finger of the floor, with the floor copy's resistor lying to their right. The lowgain inverters sit at the left of both rows, and a row under the band holds the floor's high-input part: five more vbn fingers behind their switch and the copy of the second loop-sink section on sg2 with its resistor. The PMOS row holds the detector's pull-up and the floor mirror, its two devices interdigitated by unit between dummies. The main clamps take the latch's output mcl and the replica clamps the NOR's output rcl, while the booster switches keep en.
 
 Every row ends in a dummy at each side, with gate, source and drain on vss (on vdd in the clamp row), or both resistor heads on vss. Tap strips on vss run between all rows below the n-well.
 
@@ -160,7 +166,7 @@ You need the `signoff` command, the project's sign-off tool, installed on this m
 | `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml, signoff/core.toml and signoff/crossings.toml, then the pending list |
 | `make layout` | draws tia_core into build/gds/tia_core.gds (needs Magic and gdstk) |
 | `make layout-plot` | draws the layout and its picture doc/img/layout_tia_core.png |
-| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot, with the switches, clamps, inverters and MOS capacitors marked by their role (`make headroom-crossings` at the crossings) |
+| `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot, in both modes, at the operating point of the ac bench's own deck, with the switches, clamps, inverters and MOS capacitors marked by their role and RB's drop from vddb (`make headroom-crossings` at the crossings) |
 | `make crossings` | runs the block and whole-circuit benches at the crossings and writes their table into doc/crossings.rst |
 | `make junction` | compares the followers' estimated p-well junction with the kit's diode in the ac bench at every corner and crossing |
 | `make datasheet RUN="..."` | writes the tables of doc/datasheet.rst and the results above, and the datasheet's plots in doc/img, from the sign-off run under build/signoff (or `RUN_ROOT`); `RUN` names that run |
