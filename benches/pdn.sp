@@ -15,7 +15,9 @@ vddload vddload 0 {vdd}
 vpdn pdn 0 pwl(0 {pdn*vdd} {twake} {pdn*vdd} {twake+1n} 0)
 vlowgain lowgain 0 {lowgain*vdd}
 xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
-iphoto 0 phj pulse({(light == 1) * (ilight - ipp / 2) + (light == 2) * iavg} {(light == 1) * (ilight + ipp / 2) + (light == 2) * iavg} 0 0.1n 0.1n 6.9n 14n)
+* The wave's period is 1 s when there is no wave, so that its edges don't set the time step of the wake-up.
+iphoto 0 phj pulse({(light == 1) * (ilight - ipp / 2) + (light == 2) * iavg} {(light == 1) * (ilight + ipp / 2) + (light == 2) * iavg}
++ 0 0.1n 0.1n {6.9n + 0.5 * (1 - (light == 1) * (ipp > 0))} {14n + (1 - (light == 1) * (ipp > 0))})
 
 .control
 * supply current in power-down, dark, bench current applied
