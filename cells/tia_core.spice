@@ -40,6 +40,10 @@ xmrcp2 rcl nbg rcmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xmfn fref vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfp fref fref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmfo trip fref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Hold trip high while the floor's reference is still off at power-up. Left to leakage it sat near
+* mid-rail at tt, and the latch let go as soon as the bias was good, with vdd near 1.05 V. The pull-up
+* adds 1 to 2 uA to the 10 uA reference at full supply.
+xmfpu trip vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmfc trip sg sfloor vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 10 kohm, ten times the loop sink's w=5.73 l=16.4
 xrfc sfloor vss vss sky130_fd_pr__res_high_po w=0.69 l=20.15

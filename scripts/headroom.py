@@ -29,6 +29,7 @@ TRIODE = {
     "xmfo": "floor comparator",
     "xmfc": "floor comparator",
     "xmfsw": "floor switch",
+    "xmfpu": "floor comparator pull-up",
     "xmlg": "lowgain inverter",
     "xmhsh": "RD shunt",
     "xmhsw": "extra sink switch",

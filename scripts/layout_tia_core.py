@@ -440,8 +440,8 @@ LOGIC_P = [
     ("logic_p_unit", "vdd", "pdn", "lhp1"), ("logic_p_unit", "lhp1", "nbg", "lhp2"),
     ("logic_p_unit", "lhp2", "trip", "mcl"), ("logic_p_unit", "mcl", "hold", "lhp2"),
     ("logic_p_unit", "hold", "mcl", "vdd"),
-    # detector's pull-up
-    ("pullup_unit", "nbg", "vss", "vdd"),
+    # detector's and floor comparator's pull-ups
+    ("pullup_unit", "nbg", "vss", "vdd"), ("pullup_unit", "trip", "vss", "vdd"),
     # floor mirror, xmfp and xmfo interdigitated by unit
     ("floor_p_dummy", "vdd", "vdd", "vdd")] + [
     ("floor_p_unit", "vdd", "fref", net) for net in ("fref", "trip") * 5] + [
@@ -661,7 +661,7 @@ def draw():
     y_nwell = y_band_top + 1.1
     y_top = mos_row("logic_p", -half + 0.8 + mos_width(LOGIC_P) / 2, y_nwell, LOGIC_P,
                     [("hioff", "rcmid", "lhp1", "mcl"), ("hion", "rcl", "lhp2", "nbg", "trip"), ("hold", "fref")],
-                    [], [("lowgain", "hioff", "pdn", "trip", "hold", "mcl", "vss", "fref"), "nbg"],
+                    [], [("lowgain", "hioff", "pdn", "trip", "hold", "mcl", "fref"), ("nbg", "vss")],
                     rail="vdd", below=True)
 
     # Band taps, n-well and rails
