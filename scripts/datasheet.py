@@ -304,9 +304,13 @@ def bringup(liftia, run):
     for corner in liftia.corners:
         lines = []
         for where, figures in sim.read(folder, corner).items():
-            found = re.search(r"_iavg_([-+0-9.e]+)$", where)
+            found = re.search(r"_iavg_([-+0-9.e]+)(?:_lowgain_([0-9.]+))?$", where)
             if not found:
                 raise DatasheetError(f"the ac run {folder / where} names no iavg")
+
+            # Take the normal mode's levels only
+            if found.group(2) is not None and float(found.group(2)) != 0:
+                continue
             cells = []
             for name, _, digits in BRINGUP:
                 if len(figures.get(name, [])) != 1:

@@ -89,14 +89,17 @@ def deck(corner, paths, iavg, lowgain, folder):
     if len(runs) != 1:
         raise SystemExit(f"headroom: signoff made no ac deck at {corner} (exit {done.returncode})\n{done.stdout[-2000:]}")
     text = runs[0].read_text()
-    if "\n.control" not in text:
+    if "\n.control" not in text or "\n.endc" not in text:
         raise SystemExit(f"headroom: {runs[0]} has no control section")
-    lines = [text.split("\n.control")[0], ".control", "op",
+
+    # Keep what follows the control section too, since signoff sets the point's parameters there
+    head, tail = text.split("\n.control")[0], text.split("\n.endc", 1)[1]
+    lines = [head, ".control", "op",
              "let drop_rb_main = v(xdut.xopen.vddb) - v(xdut.boost)",
              "let drop_rb_replica = v(xdut.xopen.vddb) - v(xdut.boostr)", "print drop_rb_main drop_rb_replica"]
     for path in paths:
         lines.append("print " + " ".join(f"@{path}[{part}]" for part in ("id", "gm", "vds", "vgs", "vth", "vdsat")))
-    lines += [".endc", ".end"]
+    lines += [".endc" + tail]
     return runs[0].parent, "\n".join(lines) + "\n"
 
 
