@@ -117,7 +117,7 @@ xrovl6 sovl vss vss sky130_fd_pr__res_high_po w=5.73 l=16.4
 
 * sg shifted down by a follower on one vbn finger
 * An lvt follower of the sinks' own length drops about 0.67 V at 10 uA in the normal range, which keeps
-* both sections off there at every corner (at most about 3 uA at ss_hot), and about 0.78 V with sg near
+* both sections off there at every corner (a few microamperes at ss_hot), and about 0.78 V with sg near
 * the rail, where they carry the overload.
 xmsf vdd sg sg3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsfb sg3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -37,11 +37,11 @@ xrs1 sdeg rs_middle vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 xrs2 rs_middle vss vss sky130_fd_pr__res_high_po w=5.73 l=5.61
 
 * high-input mode: RD shunt
-* One PMOS from vddl, its source on the rail so that its gate swings the whole supply: about 0.9 kohm at
-* tt (0.6 to 0.93 kohm of RD in all over the corners), so M1's 0.69 mA drops no more than the normal
-* mode's 0.25 mA. A switch in series with a resistor would need about eight times the width for the same
-* on resistance, and its drain or the resistor's body on the output cost 5 to 14 % of the normal-mode
-* bandwidth; this one costs about 1 %.
+* One PMOS from vddl, its source on the rail so that its gate swings the whole supply. With RD the stage
+* reads about 0.46 kohm at tt (0.37 to 0.66 kohm over the corners, in the rgc bench), so with M1 at 0.69 mA
+* rgcm sits no lower than in the normal mode. A switch in series with a resistor needs several times the
+* width for the same on resistance, and its drain or the resistor's body on the output cost up to 12 % of
+* the normal-mode bandwidth at tt.
 xmhsh out hioff vddl vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * high-input mode: extra input bias sink

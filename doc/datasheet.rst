@@ -445,17 +445,17 @@ High-input mode
 With lowgain high, a PMOS from vddl shunts each RGC load, an extra input bias sink of 0.44 mA is switched onto
 each input through an NMOS in its drain, and a PMOS bypasses tia_filter's load-rail resistor so that the
 boosters keep their current. M1 then carries about 0.69 mA and stays on at 1.5 mA peaks of light, and the load
-falls from 1.6 kohm to about 0.56 kohm at tt (0.47 to 0.93 kohm over the corners), for about 11 dB less
+falls from 1.6 kohm to about 0.46 kohm at tt (0.37 to 0.66 kohm over the corners, in the rgc bench), for about 11 dB less
 transimpedance. The main and replica stages switch alike, so the extra sinks take no loop current and imon
 still reads a tenth of the light. A second loop-sink section, three times the first, takes its gate from sg in
 the mode, so the loop sink carries 1 mA with sg in its normal range.
 
 In the normal mode the second section and an overload section, seven times the first, take their gate from sg
 shifted down by a follower (about 0.67 V in the normal range, 0.78 V near the rail). Both stay off through the
-normal range, at most about 3 uA at ss_hot and 233 uA, and take the light once sg passes the shift. 1 mA of
+normal range, a few microamperes at ss_hot and 233 uA, and take the light once sg passes the shift. 1 mA of
 light in the normal mode therefore leaves pd at its normal level while you read imon and raise lowgain (row
 overload_pd_level). Note that the offset loop slews sg at only about 30 mV/us. Light that rises more than
-0.25 mA above the loop sink faster than that, for example from 0.1 to 1 mA in 10 us, takes pd to the clamp's
+0.25 mA above the loop sink faster than that takes pd to the clamp's
 junction until the loop catches up. The row reads a rise over 50 us.
 
 Select the mode from the imon reading, with a gap between the two switching points so that the choice doesn't
