@@ -7,13 +7,6 @@
 xm1 vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 xm2 vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
 
-* p-well to deep n-well junctions, estimated
-* The kit's pw2dn diode stalls ngspice's transient, so a fixed capacitor stands in. 69 fF is the diode's
-* .ac capacitance for the planned 140 um2 well with 48 um of edge at its largest, ss 1.71 V 85 C with low
-* passives (68.8 fF at 0.74 V reverse bias). make junction compares it with the diode at every corner.
-cpw1 outp vdd 69f
-cpw2 outn vdd 69f
-
 * sinks, 30 fingers of the vbn reference's own w=4 l=1 finger each
 xm3 outp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58
