@@ -75,7 +75,9 @@ print ibench_ua sink_main_ua sink_replica_ua sink_pre_ua reference_ua ratio_main
 print input_v output_v drop_rb_v postamp_cm_v buffer_cm_v
 
 * mirror copies against their design ratios to the bench current
-let reference_vbn_ua = @m.xbias.xmvbn.msky130_fd_pr__nfet_01v8[id] * 1e6
+* The vbn reference is read through one bench finger on vbn, because a drawn tia_bias is simulated from
+* its extraction, whose devices no probe can name.
+let reference_vbn_ua = -i(vfinger) * 2e6
 let tail_ua = (2 * v(vddcore) - v(postp) - v(postn)) / (v(calload) / 200u) * 1e6
 let follower_ua = -i(vddbuf) / 2 * 1e6
 let error_reference = abs(reference_vbn_ua / (2 * ibench_ua) - 1)
