@@ -18,7 +18,7 @@ MOS = {
     "sink_dummy": ("nfet_01v8", 4, 1, 1),
 }
 
-# Well rules of the kit
+# Well spacings
 DIFF_TO_NWELL = 0.34
 TAP_TO_NWELL = 0.15
 DNWELL_INSIDE = 1.03
@@ -75,8 +75,9 @@ def draw():
         rect("met1", x, y_rows[0], x + 0.5, y_rows[-1])
 
     # Followers above, mirrored about x = 0, each in its own p-well
-    # The p-well tap sits under the follower and takes its sources straight down, since the body is on
-    # the source. The ring's n-tap runs under both p-wells.
+    # Both p-wells share one deep n-well with an n-well bar between them, because two deep n-wells
+    # would have to stand 6.3 um apart (dnwell.3). Each p-well tap sits under its follower and takes the
+    # sources straight down, since the body is on the source.
     follower = Mos(drawing.cells["follower_unit"])
     bar = 1.0
     x_center = (follower.width + 2 * DIFF_TO_NWELL + bar) / 2
@@ -98,6 +99,8 @@ def draw():
         for x in (x0 + 0.5, (x0 + x1) / 2, x1 - 0.5):
             via1(x, y_ptap)
             wire.reach(x)
+
+    # n-well ring and its tap on vdd, under both p-wells
     dnwell = isolated_wells(holes)
     tap(dnwell[0], dnwell[2], y_ntap, implant="nsdm")
     supply = track("ring", "vdd", y_ntap)
@@ -121,15 +124,14 @@ def draw():
         rect("met3", x - 0.2, min(inner, edge), x + 0.2, max(inner, edge))
         label(net, "met3", x, edge + (0.5 if edge < inner else -0.5))
 
-    for sign, net, gate_row in ((-1, "outp", "follower_p"), (1, "outn", "follower_n")):
-        x_follower = middle(gate_row, 0)
-        pin("inp" if sign < 0 else "inn", x_follower, [(gate_row + "_gate", "inp" if sign < 0 else "inn")],
-            y_edge)
-        x_out = x_follower + sign * 3.5
-        pin(net, x_out, [(gate_row + "_tap", net)] + [(row, net) for row in SINK_ROWS], y_bottom)
+    for sign, gate, net, row in ((-1, "inp", "outp", "follower_p"), (1, "inn", "outn", "follower_n")):
+        x_follower = middle(row, 0)
+        pin(gate, x_follower, [(row + "_gate", gate)], y_edge)
+        pin(net, x_follower + sign * 3.5, [(row + "_tap", net)] + [(sink, net) for sink in SINK_ROWS], y_bottom)
     pin("vdd", 0.0, [("ring", "vdd"), ("follower_p", "vdd"), ("follower_n", "vdd")], y_edge)
     pin("vbn", 0.0, [(row + "_gate", "vbn") for row in SINK_ROWS], y_bottom)
 
+    # ground from the lowest tap
     ground = track("ground", "vss", y_rows[0])
     x_ground = -half + 2.0
     for x in (x_ground - 0.5, x_ground + 0.5):
