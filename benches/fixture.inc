@@ -18,9 +18,10 @@ xload outp outn vddload 0 ibload la_input
 vimon imon 0 0.9
 
 * follower p-well junctions that extraction leaves out
-* Magic extracts the followers' p-well over deep n-well as area only, so the rest of the kit's pw2dn
-* diode stands here, outside the drawn cell (an ideal capacitor in a drawn cell fails lvs). 69 fF is the
-* diode's .ac capacitance at its largest (ss 1.71 V 85 C, low passives, 0.74 V reverse bias) for a
-* 140 um2 well with 48 um of edge; make junction compares the sum with the diode at every corner.
-cwellp outp vdd 69f
-cwelln outn vdd 69f
+* Magic extracts each follower's p-well over deep n-well as area only (66.4 um2 at 0.12 fF/um2, 8 fF),
+* so the rest of the kit's pw2dn diode stands here, outside the drawn cell (an ideal capacitor in a
+* drawn cell fails lvs). The diode gives 36.8 fF for the drawn well (66.4 um2, 33.7 um of edge) at its
+* largest, ss 1.71 V 85 C with low passives at 0.74 V reverse bias; make junction compares the sum with
+* the diode at every corner.
+cwellp outp vdd 29f
+cwelln outn vdd 29f

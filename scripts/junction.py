@@ -13,8 +13,10 @@ ROOT = sim.ROOT
 CONFIGS = {"signoff/liftia.toml": ["tt", "ss_hot", "ss_cold", "ff_cold"],
            "signoff/crossings.toml": ["ss_cold_low", "ss_hot_low", "ff_hot_low", "ff_hot_high", "ff_cold_high",
                                       "tt_low", "tt_high"]}
-ESTIMATE = re.compile(r"^cpw(\d) (\w+) vdd \S+$", re.M)
-DIODE = r"xdpw\1 \2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=140 perim=48"
+ESTIMATE = re.compile(r"^cwell([pn]) (\w+) vdd \S+$", re.M)
+# The copy takes the kit's diode for the drawn well, less the area part that extraction already holds.
+DIODE = (r"xdwell\1 \2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=66.4 perim=33.7"
+         "\n" r"cwellarea\1 \2 vdd -8f")
 LIMIT_PCT = 2.0
 
 
@@ -27,11 +29,11 @@ def diode_copy(folder):
         shutil.copy2(ROOT / name, folder / name)
     if (ROOT / "build" / "gds").is_dir():
         shutil.copytree(ROOT / "build" / "gds", folder / "build" / "gds")
-    buffer = folder / "cells" / "tia_buffer.spice"
-    text, count = ESTIMATE.subn(DIODE, buffer.read_text())
+    fixture = folder / "benches" / "fixture.inc"
+    text, count = ESTIMATE.subn(DIODE, fixture.read_text())
     if count != 2:
-        raise SystemExit(f"junction: expected two estimated junctions in tia_buffer, found {count}")
-    buffer.write_text(text)
+        raise SystemExit(f"junction: expected two estimated junctions in the bench fixture, found {count}")
+    fixture.write_text(text)
 
 
 def main():

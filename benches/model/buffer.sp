@@ -19,8 +19,8 @@ vinp inp 0 dc {postp_v} ac 0.5
 vinn inn 0 dc {postn_v} ac 0.5 180
 xbuf inp inn outp outn vbn vdd 0 tia_buffer
 * follower p-well junctions that extraction leaves out, as in the bench fixture
-cwellp outp vdd 69f
-cwelln outn vdd 69f
+cwellp outp vdd 29f
+cwelln outn vdd 29f
 
 * limiting amplifier input pair and the offset loop's inputs as loads
 iload 0 ibload 20u
