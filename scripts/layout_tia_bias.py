@@ -3,7 +3,7 @@
 
 import sys
 
-from layout_common import TAP_HALF, Drawing, Mos, Resistor, boxes, generate_devices, union
+from layout_common import TAP_HALF, Drawing, Resistor, boxes, generate_devices, union
 
 drawing = Drawing("tia_bias")
 rect, label, via1, via3, tap, track, trunk = (drawing.rect, drawing.label, drawing.via1, drawing.via3,
@@ -32,6 +32,8 @@ MOS = {
     "vbnc_unit": ("nfet_01v8", 1, 2, 1),
 }
 # The filter resistors are two series halves each, the others whole.
+# Each half brings one more end resistance of the kit's model, about 1 % of a filter resistor, which
+# moves only the filter's corner. The degeneration resistor stays whole, because vbd's sinks copy its drop.
 RES = {
     "rcn_unit": ("0p35", 34),
     "rf_unit": ("0p35", 25),
@@ -57,13 +59,6 @@ def check_trunks():
         for other, x2, low2, high2 in trunks[i + 1:]:
             if net != other and abs(x - x2) < 0.7 and low < high2 + 0.3 and low2 < high + 0.3:
                 raise SystemExit(f"layout: trunks of {net} and {other} clash near x {x:.2f}")
-
-
-def stripe(row, units, index, number):
-    """Centre of one source or drain stripe of a placed unit."""
-    s = Mos(drawing.cells[units[index][0]])
-    bx0, _, bx1, _ = s.stripes[number]
-    return drawing.placed[row][index][0] + (bx0 + bx1) / 2 - s.diff[0]
 
 
 def resistor_row(name, x_left, y_top, taps, units, levels, gap=0.6):
