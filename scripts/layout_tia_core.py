@@ -276,7 +276,10 @@ def draw():
     rails += [(center - side, z[0], z[-1]), (center + side - 0.5, y0, z[-1])]
     for x, y_low, y_high in rails:
         rect("met1", x, y_low, x + 0.5, y_high)
-    label("vss", "met1", -half + 0.25, y0)
+    ground = track("ground", "vss", y0)
+    via1(-half + 0.25, y0)
+    ground.reach(-half + 0.25)
+    trunk("vss", -half + 0.25, [("ground", "vss")], pin=y0)
 
     # Clamp control band over both columns
     # The lowgain inverters, the NOR and the latch sit at the left of both rows with their gates in
@@ -351,7 +354,7 @@ def draw():
     # Take vbd up to the band on a wire of its own, a micron further out, to keep it off inm.
     trunk("vbd", -16.2, [("ms_high_gate", "vbd"), ("logic_n_gate", "vbd")])
     wire = tracks["rb_bottom", "vddb"]
-    label("vddb", "met2", (wire.x0 + wire.x1) / 2, wire.y)
+    trunk("vddb", (wire.x0 + wire.x1) / 2, [("rb_bottom", "vddb")], pin=wire.y)
     trunk("pdn", 9.5, [("sw_gate", "pdn"), ("clamp_gate", "pdn")], pin=tracks["clamp_gate", "pdn"].y)
 
     # Stage outputs, from the common-gate drains to RD and on to the pair's gates
@@ -363,9 +366,7 @@ def draw():
           pin=tracks["m1", "rgcm"].y)
     trunk("rgcm", x_rail + 3.0, [("rd_bottom", "rgcm"), ("quad_a_gate", "rgcm"), ("quad_b_gate", "rgcm")])
     trunk("rep", x_rail + 4.0, [("rd_bottom", "rep"), ("quad_a_gate", "rep"), ("quad_b_gate", "rep")])
-    trunk("vddl", 11.0, [("shunt", "vddl"), ("rd_bottom", "vddl")])
-    wire = tracks["rd_bottom", "vddl"]
-    label("vddl", "met2", (wire.x0 + wire.x1) / 2, wire.y)
+    trunk("vddl", 11.0, [("shunt", "vddl"), ("rd_bottom", "vddl")], pin=tracks["rd_bottom", "vddl"].y)
 
     # Supplies and post-amplifier wiring
     supply = track("well", "vdd", y_well)

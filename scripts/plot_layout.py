@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tia_core layout picture"""
+"""Layout picture of a drawn cell"""
 
 import sys
 
@@ -19,13 +19,16 @@ STYLE = [
     ((68, 20), "met1", "#1f77b4", 0.3),
     ((69, 20), "met2", "#e377c2", 0.35),
     ((70, 20), "met3", "#17becf", 0.55),
+    ((89, 44), "mim", "#bcbd22", 0.35),
+    ((71, 20), "met4", "#9467bd", 0.35),
 ]
 TEXT = {(68, 5), (69, 5), (70, 5)}
 
 
 def main(gds, png):
     library = gdstk.read_gds(gds)
-    cell = library["tia_core"].copy("flat").flatten()
+    top = library.top_level()[0]
+    cell = top.copy("flat").flatten()
     figure, axes = plt.subplots(figsize=(6.2, 6.6), dpi=110)
 
     # Draw each layer as one collection
@@ -34,7 +37,7 @@ def main(gds, png):
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
 
     # Name the ports, upright on the vertical met3 pins
-    for text in cell.labels:
+    for text in top.labels:
         if (text.layer, text.texttype) in TEXT:
             upright = 90 if text.layer == 70 else 0
             axes.annotate(text.text, text.origin, fontsize=6, ha="center", va="center", rotation=upright,
@@ -46,7 +49,7 @@ def main(gds, png):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"tia_core, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    axes.set_title(f"{top.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
     axes.legend(loc="upper right", fontsize=7, framealpha=0.9)
     figure.tight_layout()
     figure.savefig(png)
