@@ -41,25 +41,17 @@ rsrcp acp senp 1k
 rsrcn sn senn 1k
 
 .control
-save all @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm9.msky130_fd_pr__nfet_01v8[gm]
-save @m.xdut.xm9.msky130_fd_pr__nfet_01v8[id]
+* Only nets are probed, because the extracted block renumbers its devices.
 
 * measure the operating point
 op
 let supply_ua = -1e6*i(vdut)
 let offset_mv = 1e3*(v(senp) - v(senn))
-let gm1_us = 1e6*@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gm2_us = 1e6*@m.xdut.xm9.msky130_fd_pr__nfet_01v8[gm]
-let stage2_ua = 1e6*@m.xdut.xm9.msky130_fd_pr__nfet_01v8[id]
 let tail_v = v(xdut.tail)
 let fold_v = v(vdda) - (v(xdut.f1) + v(xdut.f2))/2
 let o1_v = v(xdut.o1)
 echo "supply_ua = $&supply_ua"
 echo "offset_mv = $&offset_mv"
-echo "gm1_us = $&gm1_us"
-echo "gm2_us = $&gm2_us"
-echo "stage2_ua = $&stage2_ua"
 echo "tail_v = $&tail_v"
 echo "fold_v = $&fold_v"
 echo "o1_v = $&o1_v"
@@ -67,25 +59,18 @@ echo "o1_v = $&o1_v"
 * sweep the sink through the OTA, drain at 0.6 V
 dc vset 0.4 1.3 0.002
 let isink = -i(vdrain)
-let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
 let gm_sink = deriv(isink)/deriv(v(ctl))
 meas dc sg_lo find v(ctl) when isink=35u
-meas dc margin_lo find margin when isink=35u
 meas dc gm_lo find gm_sink when isink=35u
 meas dc sg_hi find v(ctl) when isink=230u
-meas dc margin_hi find margin when isink=230u
 meas dc gm_hi find gm_sink when isink=230u
-let m_lo = 1e3*margin_lo
-let m_hi = 1e3*margin_hi
 let g_lo = 1e6*gm_lo
 let g_hi = 1e6*gm_hi
 set gmlo = $&gm_lo
 set gmhi = $&gm_hi
 echo "sink_sg_35u_v = $&sg_lo"
-echo "sink_margin_35u_mv = $&m_lo"
 echo "sink_gm_35u_us = $&g_lo"
 echo "sink_sg_230u_v = $&sg_hi"
-echo "sink_margin_230u_mv = $&m_hi"
 echo "sink_gm_230u_us = $&g_hi"
 
 * measure the open loop
@@ -118,21 +103,6 @@ echo "loop_fc_230u_est_hz = $&fc_hi"
 echo "loop_pm_230u_est_deg = $&pm_hi"
 echo "loop_fc_35u_est_hz = $&fc_lo"
 echo "loop_pm_35u_est_deg = $&pm_lo"
-
-* repeat the sweep at the lowest drain level, 0.5 V
-alter vdrain dc = 0.5
-dc vset 0.4 1.3 0.002
-let isink = -i(vdrain)
-let margin = v(drain) - v(xdut.ssink) - @m.xdut.xmsink0.msky130_fd_pr__nfet_01v8[vdsat]
-meas dc margin_lo5 find margin when isink=35u
-meas dc margin_hi5 find margin when isink=230u
-meas dc imax find isink when margin=50m
-let m_lo5 = 1e3*margin_lo5
-let m_hi5 = 1e3*margin_hi5
-let imax_ua = 1e6*imax
-echo "sink_margin_35u_d05_mv = $&m_lo5"
-echo "sink_margin_230u_d05_mv = $&m_hi5"
-echo "sink_max_d05_ua = $&imax_ua"
 
 * hold the inputs at the lowest level of the followers, 0.80 V
 alter vcm dc = 0.8

@@ -370,11 +370,13 @@ def connect(half, y_well, taps, caps):
         ("vcas", 41.0, [("logic_n_gate", "vcas")]),
         ("imon", 42.0, [("logic_n", "imon")]),
     ]
+    # Each trunk reaches 0.2 um under the old bottom edge, which becomes the new one.
+    y_edge = y_bottom - 0.2
     pins = {}
     for net, x, keys in ports:
         wire(net, x, keys, extra=[y_bottom])
-        label(net, "met3", x, y_bottom + 0.5)
-        pins[net] = (x, y_bottom + 0.5)
+        label(net, "met3", x, y_edge + 0.5)
+        pins[net] = (x, y_edge + 0.5)
     check_trunks()
     return pins
 
