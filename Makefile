@@ -1,7 +1,8 @@
 # Liftia front end
 
 CONFIG := signoff/liftia.toml
-CONFIGS := $(CONFIG) signoff/core.toml signoff/crossings.toml
+BLOCKS := tia_bias tia_filter tia_buffer tia_offset la_input
+CONFIGS := $(CONFIG) signoff/top.toml signoff/core.toml $(BLOCKS:%=signoff/%.toml) signoff/crossings.toml
 VENV := build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python
 READY := $(VENV)/ready
@@ -84,13 +85,15 @@ tables: $(READY)
 	$(PYTHON) scripts/gmid_tables.py build
 	$(PYTHON) scripts/gmid_tables.py plot
 
-# Draw tia_core into build/gds
+# Draw every block and the top level into build/gds, and the top level's LEF into build/lef
 layout: $(READY)
-	$(PYTHON) scripts/layout_tia_core.py
+	$(PYTHON) scripts/layout_liftia.py
+	$(PYTHON) scripts/layout_la_input.py
 
-# Draw the layout picture for the docs
+# Draw the layout pictures for the docs
 layout-plot: layout
 	$(PYTHON) scripts/plot_layout.py build/gds/tia_core.gds doc/img/layout_tia_core.png
+	$(PYTHON) scripts/plot_layout.py build/gds/liftia.gds doc/img/layout_liftia.png
 
 clean:
 	rm -rf build

@@ -25,15 +25,6 @@ xbuf postp postn outp outn vbn vdd vss tia_buffer
 * offset loop, sinking at the main input, and the average-current monitor
 xoffset outp outn ctl sg sg2 pd imon cgater vbn vbnc vbd pdn lowgain vdd vss tia_offset
 
-* estimated wire loads between blocks
-cwpd pd vss 10f
-cwrgcm rgcm vss 2f
-cwrep rep vss 5f
-cwpostp postp vss 10f
-cwpostn postn vss 10f
-cwoutp outp vss 20f
-cwoutn outn vss 20f
-cwsg sg vss 5f
 .ends liftia_open
 
 .subckt liftia pd outp outn imon ibias pdn lowgain vdd vss

@@ -283,3 +283,10 @@ bias-good detector then fell, the latch could not hold through trip, the main cl
 supply, and pd rode the clamp's junction until the offset loop caught up. A pull-up of 0.42/8, like the
 detector's, now holds trip high until the reference is on, and the same bench reads under 70 mV at every
 corner.
+
+Rail filter's PMOS row shorted lowgain to hioff
+-----------------------------------------------
+The first drawing of tia_filter placed the lowgain inverter's 2 um PMOS in one row with the 5 um bypass
+units, with their drain tracks over the diffusion. The short unit's drain stripe then ran up past its own
+gate bar to reach the track, and lvs found lowgain and hioff as one net. The row now takes its drain tracks
+under the diffusion, as the core's logic rows do.

@@ -234,6 +234,9 @@ class Drawing:
         sd_tracks = {net: self.track(name, net, source_y[i]) for i, net in levels(source_nets)}
         sd_tracks.update({net: self.track(name, net, y_diff + height - 0.45 - drain_pitch * i)
                           for i, net in levels(drain_nets)})
+        # A drain track under the diffusion would put its vias on the source tracks or the tap strip.
+        if any(self.tracks[name, net].y < y_diff + 0.1 for _, net in levels(drain_nets)):
+            raise SystemExit(f"layout: row {name} is too short for {len(drain_nets)} drain tracks; use below=True")
         bar = max(s.gate_met1[1] - s.diff[1] for s in shapes) + y_diff
         gate_tracks = {net: self.track(name + "_gate", net, bar + 0.16 + GATE_PITCH * i)
                        for i, net in levels(gate_nets)}
@@ -328,7 +331,8 @@ class Drawing:
                         self.rect("met1", sx0, min(hy0, toward), sx1, max(hy1, toward))
                     continue
                 wire = wires[net]
-                for dx in ((-0.3, 0.3) if s.width < 3 else (-2, -1, 0, 1, 2)):
+                # a narrow head takes one via, since two would break the met1 spacing
+                for dx in ((0,) if s.width < 1 else (-0.3, 0.3) if s.width < 3 else (-2, -1, 0, 1, 2)):
                     self.via1(middle + dx, wire.y)
                     wire.reach(middle + dx)
 
@@ -356,7 +360,7 @@ class Drawing:
         ox = x_left + s.poly[3]
         oy = wire.y - (s.poly[0] + s.poly[2]) / 2
         self.place(s.cell, ox, oy, rotation=math.pi / 2)
-        head = ox - (s.top[1] + s.top[3]) / 2
+        head = snap(ox - (s.top[1] + s.top[3]) / 2)
         for dx in (-0.5, 0.5):
             self.via1(head + dx, wire.y)
             wire.reach(head + dx)
