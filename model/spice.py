@@ -22,7 +22,8 @@ def deck(name, folder, header, netlist, params, top=False, fixture=False):
     lines = [body[0], f".include {header}", f".include {netlist}"]
 
     # Put the cells first, so that ngspice keeps them and not a later copy
-    if top:
+    # The top level's schematic joins the blocks only where the netlist holds no drawn liftia of its own.
+    if top and not re.search(r"(?im)^\.subckt\s+liftia\s", Path(netlist).read_text()):
         lines.append(f".include {ROOT / 'cells' / 'liftia.spice'}")
     if fixture:
         lines.append(f".include {ROOT / 'benches' / 'fixture.inc'}")

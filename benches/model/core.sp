@@ -15,9 +15,6 @@ xfilter vdd vddl vddb lowgain 0 tia_filter
 xcore pd boost boost boostr boostr rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vdd 0 tia_core
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
-* follower p-well junctions that extraction leaves out, as in the bench fixture
-cwellp outp vdd 29f
-cwelln outn vdd 29f
 xoffset outp outn ctl sg sg2 pd imon boostr vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 
 * wire loads of the top level
