@@ -17,12 +17,14 @@ from model.bench import CURRENTS
 from model.measure import MeasureError, worst
 
 ROOT = sim.ROOT
-CONFIGS = ("liftia", "core", "crossings")
+DRAWN = ("top", "core", "tia_bias", "tia_filter", "tia_buffer", "tia_offset", "la_input")
+CONFIGS = ("liftia", *DRAWN, "crossings")
+CELLS = {"top": "liftia", "core": "tia_core"}
 STATUS = re.compile(r"^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$")
 EXTRACTED = re.compile(r"^\* \S+, extracted by Magic", re.M)
 PLOTS = {
     "datasheet_zt.png": "Differential transimpedance at 200 uA average, one curve a corner. Solid lines are the "
-                        "transistors (tia_core extracted), dashed lines the model.",
+                        "transistors (the whole IP drawn and extracted), dashed lines the model.",
     "datasheet_eye.png": "PRBS7 eye at 1 Gb/s of the prbs run with the least eye height, folded over two bits.",
     "datasheet_noise.png": "Input-referred current noise density at each corner, of the transistors (solid) and of "
                            "the model (dashed).",
@@ -402,22 +404,29 @@ def budget(liftia, figures, records, run):
     return text + list_table(["Figure", "Unit", *corners], body, [38, 8, *[12] * len(corners)])
 
 
-def core_area(core, run):
-    figures = core.report.get("figures", {})
-    if "tia_core.area_um2" not in figures:
-        raise DatasheetError(f"{core.folder / 'report.json'} gives no tia_core.area_um2 (lvs reports it)")
-    if "tia_core.wiring_fF" not in figures:
-        raise DatasheetError(f"{core.folder / 'report.json'} gives no tia_core.wiring_fF (pex reports it)")
-    body = [["drawn area", f"{figures['tia_core.area_um2']:.1f} um2"],
-            ["wiring capacitance added by extraction", f"{figures['tia_core.wiring_fF']:.0f} fF"]]
-    for check in ("drc", "lvs", "pex"):
-        result = core.report.get("checks", {}).get(check)
-        if not result or not result.get("items"):
-            raise DatasheetError(f"{core.folder / 'report.json'} has no {check} result")
-        for item in result["items"]:
-            body.append([f"{check} of {item['name']}", f"{item['status']}: {item['text']}"])
-    text = [f"From ``signoff run signoff/core.toml`` in {run}, verdict {verdict(core)}.", ""]
-    return text + list_table(["Figure", "Value"], body, [30, 70])
+def drawn_blocks(configs, run):
+    """Area, wiring and layout checks of every drawn cell, each from its own configuration."""
+    body = []
+    for name in DRAWN:
+        config = configs[name]
+        cell = CELLS.get(name, name)
+        figures = config.report.get("figures", {})
+        for figure in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+            if figure not in figures:
+                raise DatasheetError(f"{config.folder / 'report.json'} gives no {figure}")
+        checks = []
+        for check in ("drc", "lvs", "pex") + (("lef",) if name == "top" else ()):
+            result = config.report.get("checks", {}).get(check)
+            if not result or not result.get("items"):
+                raise DatasheetError(f"{config.folder / 'report.json'} has no {check} result")
+            item = next((item for item in result["items"] if item["name"] == cell), result["items"][0])
+            checks.append(f"{check} {item['status']}")
+        body.append([cell, f"signoff/{name}.toml", f"{figures[f'{cell}.area_um2']:.0f}",
+                     f"{figures[f'{cell}.wiring_fF']:.0f}", ", ".join(checks), verdict(config)])
+    text = [f"From ``signoff run`` on each configuration in {run}. The area is the drawn cell's bounding box, and "
+            "the wiring capacitance is what extraction adds to the cell's devices.", ""]
+    return text + list_table(["Cell", "Configuration", "Area (um2)", "Wiring (fF)", "Checks", "Verdict"], body,
+                             [12, 22, 10, 10, 30, 10])
 
 
 def plots(images, datasheet, run):
@@ -432,21 +441,21 @@ def plots(images, datasheet, run):
 
 
 def readme_results(configs, run):
-    liftia, core, crossings = (configs[name] for name in CONFIGS)
+    liftia, crossings = configs["liftia"], configs["crossings"]
     verdicts = [f"SIGNOFF {verdict(configs[name])} on signoff/{name}.toml" for name in CONFIGS]
     text = [f"The figures below come from {run}, in which `signoff run` ended in {', '.join(verdicts[:-1])} and "
-            f"{verdicts[-1]}. tia_core is drawn and extracted (capacitance only), and the other blocks are "
-            f"schematics. Each row gives its worst value over the {len(liftia.corners)} corners and the point that "
-            "set it. The [datasheet](doc/datasheet.rst) gives every corner and the crossings.", ""]
+            f"{verdicts[-1]}. Every block and the top level are drawn and extracted (capacitance only). Each row "
+            f"gives its worst value over the {len(liftia.corners)} corners and the point that set it. The "
+            "[datasheet](doc/datasheet.rst) gives every corner and the crossings.", ""]
     body = []
-    for config, rows in ((liftia, liftia.rows), (core, core.rows)):
-        for row in rows:
+    for config in (liftia, *(configs[name] for name in DRAWN)):
+        for row in config.rows:
             value, where = row.worst(row.values)
             if len({value for value, _ in row.values}) == 1 and len(row.values) > 1:
                 where = f"all {len(row.values)} points"
             else:
                 where = conditions(where)
-            name = title(row) + (" (signoff/core.toml)" if config is core else "")
+            name = title(row) + ("" if config is liftia else f" (signoff/{config.name}.toml)")
             body.append([name, limit(row), f"{number(value)} {row.unit}".strip(), where, source(config, row.bench),
                          status(row)])
     text += markdown_table(["Row", "Limit", "Worst", "Where", "Source", "Status"], body)
@@ -485,7 +494,7 @@ def replaced(path, blocks, comment):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_root", type=Path, help="folder holding liftia, core and crossings of one signoff run")
+    parser.add_argument("run_root", type=Path, help="folder holding every configuration's folder of one signoff run")
     parser.add_argument("--run", required=True, help="names the run, for example 'the CI run at commit abc1234'")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.rst")
     parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
@@ -510,8 +519,9 @@ def main():
             "bring-up": bringup(liftia, run),
             "figures": [f"From ``signoff run signoff/liftia.toml`` in {run}, verdict {verdict(liftia)}.", ""]
                        + figures_table(liftia, [row for row in liftia.rows if row.specification])
-                       + ["From ``signoff run signoff/core.toml`` in the same run, on tia_core alone.", ""]
-                       + figures_table(configs["core"], configs["core"].rows),
+                       + [line for name in DRAWN for line in
+                          [f"From ``signoff run signoff/{name}.toml`` in the same run, on {CELLS.get(name, name)} "
+                           "alone.", ""] + figures_table(configs[name], configs[name].rows)],
             "own rows": [f"From ``signoff run signoff/liftia.toml`` in {run}.", ""]
                         + figures_table(liftia, [row for row in liftia.rows if not row.specification]),
             "crossings": [f"From ``signoff run signoff/crossings.toml`` in {run}, verdict "
@@ -519,7 +529,7 @@ def main():
                          + figures_table(configs["crossings"], configs["crossings"].rows),
             "model": comparison(liftia, figures, run),
             "budget": budget(liftia, figures, records, run),
-            "core": core_area(configs["core"], run),
+            "drawn": drawn_blocks(configs, run),
             "plots": plots(arguments.images, arguments.datasheet, run),
         }
         results = {"results": readme_results(configs, run)}

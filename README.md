@@ -27,12 +27,12 @@ The [datasheet](doc/datasheet.rst) gives the ports, the operating conditions, th
 | tia_rgc | cells/tia_rgc.spice | common-gate device, degenerated booster, load, degenerated bias sink, and for the high-input mode a PMOS shunt across the load and a switched extra bias sink |
 | tia_postamp | cells/tia_postamp.spice | NMOS pair with res_high_po loads and an NMOS tail |
 | tia_core | cells/tia_core.spice | main and replica tia_rgc with their power-down switches and clamps, the main clamp's latch with its bias-good detector and loop-sink floor, the replica's pre-offset sink (about 33 uA), tia_postamp, the lowgain inverters and the floor's high-input switch; drawn |
-| tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor, and a PMOS that bypasses the load rail's resistor in the high-input mode |
-| tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks |
-| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the second and overload loop-sink sections with the follower and pass gates for their gates, the average-current monitor, power-down |
-| tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters, power-down |
-| la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load |
-| liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia) |
+| tia_filter | cells/tia_filter.spice | the RGC load rail (vddl) and the booster load rail (vddb), each a res_high_po and a MOS capacitor, and a PMOS that bypasses the load rail's resistor in the high-input mode; drawn |
+| tia_buffer | cells/tia_buffer.spice | nfet_01v8_lvt followers in an isolated p-well, NMOS sinks; drawn |
+| tia_offset | cells/tia_offset.spice | two-stage Miller OTA integrator (folded first stage, NMOS second stage, both referred to vss), sink-gate filter, degenerated loop sink, the second and overload loop-sink sections with the follower and pass gates for their gates, the average-current monitor, power-down; drawn |
+| tia_bias | cells/tia_bias.spice | cascoded mirrors from the bench current, each cascode gate made by the bench current alone, degenerated reference (vbd), noise filters, power-down; drawn |
+| la_input | cells/la_input.spice | the limiting amplifier's first pair, used as the load; drawn |
+| liftia_open, liftia | cells/liftia.spice | every block, with the loops brought out (liftia_open) or joined (liftia); liftia is drawn, and cells/liftia.sym is its xschem symbol in the same pin order |
 
 | Top port | Direction | Description |
 |---|---|---|
@@ -130,7 +130,25 @@ The two plots come from `make plots` at commit 915d60b.
 
 ## Layout
 
-tia_core is drawn by scripts/layout_tia_core.py. The MOS and res_high_po cells come from the kit's Magic generators, which the script runs into build/layout. It then places the cells and draws every wire, via, tap strip and port label with gdstk, and writes build/gds/tia_core.gds. Neither file is committed.
+Every block and the top level are drawn, each by a short script of its own: scripts/layout_tia_core.py, layout_tia_bias.py, layout_tia_filter.py, layout_tia_buffer.py, layout_tia_offset.py, layout_la_input.py and layout_liftia.py. They share one small module, scripts/layout_common.py, which holds the layer table, the call of the kit's Magic generators, tap strips, the met2 tracks and met3 trunks, and the rows of MOS units and resistors. The MOS, res_high_po and MIM cells come from the kit's Magic generators, which each script runs into build/layout/CELL, naming every device cell after its block. The scripts then place the cells and draw every wire, via, tap strip and port label with gdstk, and write build/gds/CELL.gds. `make layout` runs scripts/layout_liftia.py, which draws every block first and then the top level, and writes the top level's LEF (build/lef/liftia.lef) with Magic from its GDS. Nothing under build is committed.
+
+| Cell | Area (um2) | Matching |
+|---|---|---|
+| liftia | 110,990 (312.0 x 355.7 um) | blocks under and over one channel, the replica filter MIM |
+| tia_offset | 41,060 | OTA pair, its NMOS mirror and PMOS loads as common-centroid quads with dummies; divider row with xmpout in the middle; loop-sink rows with the monitor copies in their middle; Miller capacitor as 4 x 4 MIM units |
+| tia_filter | 12,406 | rail capacitors as rows of 10 x 10 um nfet_01v8 gates |
+| tia_core | 8,389 | main and replica as a common-centroid pair with dummies, post-amplifier quad |
+| tia_bias | 7,430 | PMOS mirror units and their cascodes interdigitated by unit with dummies, NMOS copies and reference diodes between dummies, two 40 x 40 um MIMs |
+| tia_buffer | 1,148 | each follower in its own p-well over one deep n-well, sinks alternated by unit with dummies |
+| la_input | 922 | input pair as a common-centroid quad with dummies, the bias diode in the middle of the tail row |
+
+The areas are the cells' bounding boxes, from `signoff run signoff/top.toml` and `signoff run signoff/la_input.toml` on the sources of commit 8a20b7b. The datasheet's Drawn blocks section gives each cell's wiring capacitance and checks from the run that it names.
+
+The top level hangs tia_buffer, tia_core, the replica filter MIM and tia_filter under a routing channel and stands tia_offset and tia_bias on it. Every block's pins are met3 stubs. A met4 wire runs from each pin straight to its net's met3 track in the channel, over the blocks, none of which uses met4 away from its MIMs. tia_offset is shifted by 0.95 um so that its pins stand off the columns of the pins below, and where a rising and a falling wire still share a column, the rising net takes the lower track (vdd under pdn, and outp under vbnc). The loop-break pins of tia_core (boostm with cgatem, boostr with cgater) are joined by short met4 straps where they lie. The IP's pins (pd, outp, outn, imon, ibias, pdn, lowgain, vdd and vss) are labelled on met3 where their tracks meet the left edge. The script stops on any two met4 wires or met3 tracks of different nets that come closer than the spacing rule.
+
+![liftia layout](doc/img/layout_liftia.png)
+
+The rest of this section describes tia_core.
 
 The input stages form one column of rows. From the bottom up, these are the degeneration resistors RS, the four rows of the high-input mode's extra sinks, two rows of the bias sinks MS, the extra sinks' switches, the boosters MB, the common-gate devices M1, the RD shunts in an n-well row of their own, the loads RD (5.73 um wide, with their vddl, rgcm and rep heads next to the M1 drains), the booster power-down switches xmsw and the power-down clamps xmclamp. RE and RB lie in a strip beside the MOS rows under RD's overhang, RE at the bottom and RB next to the booster row. The RS and RD rows are wider than the column. Each MOS row holds two units of the main device and two of the replica, placed main, replica, replica, main, so that both copies share one centroid. The bias sinks and the pre-offset sink xmpre are drawn in fingers of w=2 l=0.5 um and the post-amplifier tail xmt in fingers of w=4 l=1 um, the finger of each one's reference. The lower MS row holds units of five fingers with the three fingers of xmpre in the middle, and the upper row units of six fingers, so each copy of MS has 22 fingers. The pre-offset resistor xrpre stands upright beyond the left rail, with its lower head on the spre track. The post-amplifier column beside the strip holds the tail in five rows of two units of four fingers, the nfet_01v8_lvt input pair (l=0.5) as a common-centroid quad (xm1 and xm2 over xm2 and xm1) and the 5.73 um loads. rgcm and rep each take two wires, one from the M1 drains to RD and one from RD to the quad's gates.
 
@@ -154,23 +172,23 @@ The heads have no temperature coefficient in the kit's model, so a pair matches 
 
 A unit's source stripes carry metal on their lower half and its drain stripes on their upper half, which keeps the two met1 combs apart. Horizontal met2 tracks over each row collect the stripes, and met3 wires join the rows. A unit with fingers under 3 um wide has room for its drain tracks only, so its source stripes run down to tracks under the diffusion. The loop-break pins boostm and cgatem sit side by side, as do boostr and cgater.
 
-The drawn area, the wiring capacitance and the results of drc, lvs and pex are in the datasheet's Drawn core section, from the run that it names. Against the schematic the extraction costs about 16 % of bandwidth at tt (732 MHz in the CI run of .ci/run at commit 320065b, against 874 MHz in a `signoff sim --schematic` run of the ac bench on the same sizes), mostly on rgcm and rep.
+Against the schematic the extraction of tia_core alone cost about 16 % of bandwidth at tt (732 MHz in the CI run of .ci/run at commit 320065b, against 874 MHz in a `signoff sim --schematic` run of the ac bench on the same sizes), mostly on rgcm and rep. With the whole IP drawn and extracted, the same bench reads 705 MHz at tt (`signoff sim signoff/liftia.toml ac --corner tt` on the sources of commit 8a20b7b).
 
 ![tia_core layout](doc/img/layout_tia_core.png)
 
 ## Model
 
-The Python package model/ holds a small-signal and noise model of the chain, fitted at each corner from block benches that the model bench (`python3 -m model.bench`, run by signoff as the bench `model`) simulates through signoff's corner header and cell netlist, with tia_core extracted. The decks are in benches/model/.
+The Python package model/ holds a small-signal and noise model of the chain, fitted at each corner from block benches that the model bench (`python3 -m model.bench`, run by signoff as the bench `model`) simulates through signoff's corner header and cell netlist, with each block's own extraction. The decks are in benches/model/.
 
 | Block | Bench | Model |
 |---|---|---|
-| tia_core | core.sp: the core with the photodiode, the replica filter, the followers and la_input, the loop sink on pd with its gate held, the top level's wire loads | Zcore(s) = r0 (1 + s tz) / (1 + s/(q wn) + s^2/wn^2) / ((1 + s/wp1)(1 + s/wp2)), fitted to the core's own ac from 1 MHz to 30 dB down |
+| tia_core | core.sp: the core with the photodiode, the replica filter, the followers and la_input, the loop sink on pd with its gate held | Zcore(s) = r0 (1 + s tz) / (1 + s/(q wn) + s^2/wn^2) / ((1 + s/wp1)(1 + s/wp2)), fitted to the core's own ac from 1 MHz to 30 dB down |
 | tia_buffer | buffer.sp: the followers driven at the core's output levels, into la_input and the OTA's inputs | Abuf(s) = gain / (1 + s/wb), fitted from 30 MHz to 3 GHz |
 | tia_offset | offset.sp: the OTA with its sink drain held at the input level, a DC-only servo on its inputs | Y(s) = gm a0 / ((1 + s/wi)(1 + s/w2)), fitted below 2 MHz, with the sink's gm at 1 kHz |
 
 The chain is Zt = F / (1 + F Y) with F = Zcore Abuf. Its output noise density is Sout = \|Zt\|^2 (Score + gm^2 Ssg) + \|1/(1 + F Y)\|^2 Sbuf, from the core's input-referred .noise (sink and bias included), the noise on the sink gate with the OTA's inputs at rest, and the followers' output noise. The same bench runs the whole circuit's ac and .noise (chain.sp) and prints bw_error_pct, the model's -3 dB bandwidth against the transistors', for the model_agreement row. It then runs PRBS7 and PRBS15 eyes on the model (model/link.py), with noise drawn by a seeded generator from the model's input density over the whole band of the record (to 16 GHz), and prints the OMA at BER 1e-12 (oma_ua) and its error budget. The residual output offset is entered at the specification's 4 mV, because the bench runs one sample without mismatch. Everything runs at 5 and at 200 uA average, so each figure is printed twice.
 
-The cells come from signoff's netlist, which is included first, and cells/liftia.spice includes no block. The bench stops on any ngspice error or redefinition of a subcircuit, so it can't compare the model with a schematic copy of tia_core. `make model` runs it at tt.
+The cells come from signoff's netlist, which is included first, and cells/liftia.spice includes no block. The chain bench places liftia, which the netlist holds as the whole IP's flat extraction, so the model (whose blocks are extracted without the wires between them) is compared with the IP as drawn. The bench stops on any ngspice error or redefinition of a subcircuit, so it can't compare the model with a schematic copy of a block. `make model` runs it at tt.
 
 ## Use
 
@@ -180,9 +198,9 @@ You need the `signoff` command, the project's sign-off tool, installed on this m
 |---|---|
 | `make` | runs the whole circuit at tt (frequency response and PRBS7 eye) and draws both into build/plots |
 | `make model` | runs the model bench at tt |
-| `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml, signoff/core.toml and signoff/crossings.toml, then the pending list |
-| `make layout` | draws tia_core into build/gds/tia_core.gds (needs Magic and gdstk) |
-| `make layout-plot` | draws the layout and its picture doc/img/layout_tia_core.png |
+| `make test` | what CI runs: the pytest tests, then the layout, then `signoff run` on signoff/liftia.toml, signoff/top.toml, signoff/core.toml, the five block configurations and signoff/crossings.toml, then the pending list |
+| `make layout` | draws every block and the top level into build/gds, and the top level's LEF into build/lef (needs Magic and gdstk) |
+| `make layout-plot` | draws the layout and the pictures doc/img/layout_liftia.png and doc/img/layout_tia_core.png |
 | `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot, in both modes, at the operating point of the ac bench's own deck, with the switches, clamps, inverters and MOS capacitors marked by their role and RB's drop from vddb (`make headroom-crossings` at the crossings) |
 | `make crossings` | runs the block and whole-circuit benches at the crossings and writes their table into doc/crossings.rst |
 | `make junction` | compares the followers' estimated p-well junction with the kit's diode in the ac bench at every corner and crossing |
@@ -198,7 +216,7 @@ Every make target that runs Python first makes build/venv from requirements.txt 
 | cells/ | one hand-written SPICE file a block |
 | benches/ | plain ngspice decks, the model's block decks (benches/model), the shared bench fixture and the PRBS7 source (generated by model/prbs.py) |
 | model/ | the small-signal and noise model, its bench, the link model, and the measurement code (raw files, bench figures, PRBS patterns, eye, response measurements) |
-| scripts/ | gm/ID tables, headroom listing, PRBS7 generator, plots, the tia_core layout and its picture, the datasheet's tables and plots |
-| signoff/ | the configurations (whole front end, crossings, drawn core), the locked limits and the pending list |
+| scripts/ | gm/ID tables, headroom listing, PRBS7 generator, plots, the layout scripts and their shared module, the layout picture, the datasheet's tables and plots |
+| signoff/ | the configurations (whole front end, crossings, the IP as handed over, each drawn block), the locked limits and the pending list |
 | tests/ | pytest tests of the model, the link, the eye and the bench figure reader, their cases in tests/cases, and the planted faults |
 | doc/ | the datasheet, the design review table, the design failures, the crossings, the plots |
