@@ -102,6 +102,39 @@ The followers' p-well junction estimate was compared with the kit's diode at eve
 by ``make junction`` at commit 6204aa6. The estimate gives at most 0.14 % more bandwidth than the diode
 (ff_cold_high) and never less peaking, so it flatters neither by more than 2 %.
 
+Each drawn block's own bench was run once at the seven crossings, outside CI, on its extraction, with
+``signoff sim`` of a scratch configuration that held the crossings and the five blocks (sources of commit
+8a20b7b). Every block row holds at every crossing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 24 30
+
+   * - Row (configuration)
+     - Limit
+     - Range at the crossings
+     - Worst crossing
+   * - vbn_ratio (tia_bias)
+     - 0.95 to 1.05
+     - 0.972 to 0.983
+     - ss_cold_low
+   * - booster_rail_rejection (tia_filter)
+     - at most -20 dB
+     - -30.9 to -25.7 dB
+     - ss_cold_low
+   * - gain (la_input)
+     - at least 6 dB
+     - 7.73 to 11.35 dB
+     - ss_hot_low
+   * - bandwidth (tia_buffer)
+     - at least 2000 MHz
+     - 2533 to 3661 MHz
+     - ss_hot_low
+   * - ota_unity_gain (tia_offset)
+     - 40 to 180 kHz
+     - 76.4 to 103.8 kHz
+     - tt_high
+
 The offset, start-up and power rows are not held at the crossings. Offset and start-up are judged at the
 four corners of the specification with 30 mismatch samples and a 250 us transient, and power is stated at
 the typical corner alone.
