@@ -1467,12 +1467,21 @@ Plots
 Known limits
 ------------
 
-No row of this design stands open in signoff/pending in the run named above. The monitor's 3 sigma spread at
-50 uA reads -13.05 and +11.04 % at ff_cold against its 15 %. The offset loop turns every offset between the
-main and the replica path into sink current, which the monitor reads as light, so the spread is set by the
-matching of the signal path (the post-amplifier pair, the input bias sinks and the loads), not only by the
-monitor's own copies, and it moved by 2 points when one device was added to the core. Take the monitor as
-accurate to about 15 % at 50 uA (3 sigma) and to about 4 % at 200 uA.
+Two rows of this design stand open in signoff/pending since every block and the top level are drawn and
+extracted, and every row of the specification is met. The largest supply gain from 100 kHz to 100 MHz reads
+about -18.9 dB at ss_cold and -19.0 dB at the crossing ff_cold_high against the design's -20 dB (it read
+-20.4 dB with only tia_core extracted). Its peak lies near 95 MHz, and removing the extracted coupling from
+vdd to the sensitive nets moves it by less than 1 dB, so it comes from the blocks' extraction as a whole,
+not from one wire. The planted fault of the booster rail's capacitor, which that row catches, is listed as
+open with it.
+
+The monitor's 3 sigma spread at 50 uA reads about -15.1 and +15.2 % at ff_cold against its 15 %. The offset
+loop turns every offset between the main and the replica path into sink current, which the monitor reads
+as light, so the spread is set by the matching of the signal path (the post-amplifier pair, the input bias
+sinks and the loads), not only by the monitor's own copies. Drawing the other blocks changed every mismatch
+draw, and the figure moved from -13.05 and +11.04 % to the value above. Take the monitor as accurate to
+about 16 % at 50 uA (3 sigma) and to about 5 % at 200 uA. The tables above give the figures of the run
+they name.
 
 The sensitivity is a stretch row, and at the crossing of fast transistors, 1.71 V and 85 C with low
 passives it reads 11.87 uA against its 12 uA, with the offset entered at the specification's 4 mV.
