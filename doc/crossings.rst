@@ -100,7 +100,10 @@ Two cases failed on the way, and each was mended and kept:
 
 The followers' p-well junction estimate was compared with the kit's diode at every corner and crossing
 by ``make junction`` at commit 6204aa6. The estimate gives at most 0.14 % more bandwidth than the diode
-(ff_cold_high) and never less peaking, so it flatters neither by more than 2 %.
+(ff_cold_high) and never less peaking, so it flatters neither by more than 2 %. That comparison was of the
+planned 140 um2 well with no layout. For the drawn well (66.4 um2, of which extraction holds 8 fF, and 29 fF
+in the bench fixture) ``make junction`` on the sources of commit 42ef15b did not complete, because ngspice
+found no operating point with the kit's diode at ff_cold with 200 uA, so no comparison stands for it.
 
 Each drawn block's own bench was run once at the seven crossings, outside CI, on its extraction, with
 ``signoff sim`` of a scratch configuration that held the crossings and the five blocks (sources of commit

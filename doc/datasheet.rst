@@ -1468,7 +1468,8 @@ Known limits
 ------------
 
 Two rows of this design stand open in signoff/pending since every block and the top level are drawn and
-extracted, and every row of the specification is met. The largest supply gain from 100 kHz to 100 MHz reads
+extracted, and every row of the specification is met, in the liftia.toml part of the CI run of .ci/run at
+commit 42ef15b, from which the figures of this paragraph come. The largest supply gain from 100 kHz to 100 MHz reads
 about -18.9 dB at ss_cold and -19.0 dB at the crossing ff_cold_high against the design's -20 dB (it read
 -20.4 dB with only tia_core extracted). Its peak lies near 95 MHz, and removing the extracted coupling from
 vdd to the sensitive nets moves it by less than 1 dB, so it comes from the blocks' extraction as a whole,

@@ -14,9 +14,9 @@ CONFIGS = {"signoff/liftia.toml": ["tt", "ss_hot", "ss_cold", "ff_cold"],
            "signoff/crossings.toml": ["ss_cold_low", "ss_hot_low", "ff_hot_low", "ff_hot_high", "ff_cold_high",
                                       "tt_low", "tt_high"]}
 ESTIMATE = re.compile(r"^cwell([pn]) (\w+) vdd \S+$", re.M)
-# The copy takes the kit's diode for the drawn well, less the area part that extraction already holds.
-DIODE = (r"xdwell\1 \2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=66.4 perim=33.7"
-         "\n" r"cwellarea\1 \2 vdd -8f")
+# The copy takes the kit's diode for the drawn well (66.4 um2, 33.7 um of edge) less the area part that
+# extraction already holds: 8 fF is 22.2 um2 of the diode's area term at the corner where it is largest.
+DIODE = r"xdwell\1 \2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=44.2 perim=33.7"
 LIMIT_PCT = 2.0
 
 
@@ -40,14 +40,20 @@ def main():
     copy = ROOT / "build" / "junction"
     diode_copy(copy)
     print(f"junction: kit diode copy in {copy}")
-    rows, flattering = [], 0
+    rows, flattering, failed = [], 0, []
 
     # Run the ac bench at every corner in both trees
     for config, corners in CONFIGS.items():
         for corner in corners:
             print(f"junction: ac at {corner}")
-            estimate = sim.run(config, "ac", corner)[0]
-            diode = sim.run(config, "ac", corner, root=copy)[0]
+            try:
+                estimate = sim.run(config, "ac", corner)[0]
+                diode = sim.run(config, "ac", corner, root=copy)[0]
+            except sim.SimError as error:
+                # The kit's diode can leave ngspice with no operating point; such a corner is no comparison.
+                failed.append(corner)
+                print(f"junction: no comparison at {corner}: {str(error).splitlines()[0]}")
+                continue
             for where in estimate:
                 bw = estimate[where]["bw_mhz"][-1], diode[where]["bw_mhz"][-1]
                 peak = estimate[where]["peaking_db"][-1], diode[where]["peaking_db"][-1]
@@ -62,7 +68,9 @@ def main():
     for row in rows:
         print(f"{row[0]:28s} {row[1]:8.1f} {row[2]:8.1f} {row[3]:6.2f} {row[4]:7.3f} {row[5]:7.3f} {row[6]:6.2f}{row[7]}")
     print(f"junction: {flattering} of {len(rows)} points flatter bandwidth or peaking by more than {LIMIT_PCT} %")
-    return 1 if flattering else 0
+    if failed:
+        print(f"junction: no comparison at {', '.join(failed)}, so the check fails")
+    return 1 if flattering or failed else 0
 
 
 if __name__ == "__main__":
