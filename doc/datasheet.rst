@@ -260,6 +260,11 @@ Every figure names its source:
 The source is read from the cell netlist that each run simulated. Each run's netlists folder also shows
 which netlist every cell took.
 
+The generated tables of this datasheet and of the README still come from the CI run at commit 320065b, in
+which only tia_core was drawn, so their "extracted" means tia_core's extraction with the other blocks as
+schematics and estimated wire loads. No CI run with every block drawn has completed within CI's time limit
+yet (see Known limits), and ``make datasheet`` writes the tables anew from the first one that does.
+
 Each corner's cell holds the worst value over the row's average and peak-to-peak photocurrents, and
 "(missed)" where that value is outside the limit. The status is signoff's verdict on the row over all its
 corners. A stretch row is printed and gates nothing.
