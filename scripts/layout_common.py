@@ -143,6 +143,7 @@ class Drawing:
         self.top = gdstk.Cell(name)
         self.cells = cells or {}
         self.tracks = {}
+        self.trunks = []
         self.placed = {}
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -188,9 +189,9 @@ class Drawing:
             x = start + i * 0.36
             self.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
-    def trunk(self, net, x, keys, pin=None):
-        """Vertical met3 wire at x joining the met2 tracks of one net."""
-        ys = []
+    def trunk(self, net, x, keys, pin=None, reach=()):
+        """Vertical met3 wire at x joining the met2 tracks of one net, and reaching any heights in reach."""
+        ys = list(reach)
         for key in keys:
             wire = self.tracks[key]
             assert wire.net == net, (key, net)
@@ -205,6 +206,7 @@ class Drawing:
         if high - low < 1.0:
             low, high = (low + high) / 2 - 0.5, (low + high) / 2 + 0.5
         self.rect("met3", x - 0.2, low, x + 0.2, high)
+        self.trunks.append((net, x, low, high))
 
     def mos_row(self, name, center, y_tap, units, source_nets, drain_nets, gate_nets, gap=0.5, rail="vss",
                 below=False):
@@ -391,6 +393,12 @@ class Drawing:
                         and one.x0 < other.x1 + 0.14 and other.x0 < one.x1 + 0.14):
                     raise SystemExit(f"layout: tracks of {one.net} and {other.net} clash near "
                                      f"x {max(one.x0, other.x0):.2f}, y {one.y:.2f}")
+
+        # and on two nets whose met3 trunks come closer than the met3 spacing
+        for i, (net, x, low, high) in enumerate(self.trunks):
+            for other, x2, low2, high2 in self.trunks[i + 1:]:
+                if net != other and abs(x - x2) < 0.7 - 1e-6 and low < high2 + 0.3 and low2 < high + 0.3:
+                    raise SystemExit(f"layout: trunks of {net} and {other} clash at x {x:.2f}, y {max(low, low2):.2f}")
 
     def write(self):
         """Write the top cell with its device cells to build/gds."""

@@ -43,24 +43,6 @@ OTHER = {"mim": ("cap_mim_m3_1", "w 40 l 40")}
 
 PIN_Y = -1.5
 TRUNK_PITCH = 1.0
-trunks = []
-
-
-def wire(net, x, keys, pin=None):
-    """Trunk that is remembered for the spacing check."""
-    trunk(net, x, keys, pin)
-    ys = [tracks[key].y for key in keys] + ([pin] if pin is not None else [])
-    trunks.append((net, x, min(ys) - 0.2, max(ys) + 0.2))
-
-
-def check_trunks():
-    # stop on two nets whose trunks come closer than the met3 spacing
-    for i, (net, x, low, high) in enumerate(trunks):
-        for other, x2, low2, high2 in trunks[i + 1:]:
-            if net != other and abs(x - x2) < 0.7 and low < high2 + 0.3 and low2 < high + 0.3:
-                raise SystemExit(f"layout: trunks of {net} and {other} clash near x {x:.2f}")
-
-
 def resistor_row(name, x_left, y_top, taps, units, levels, gap=0.6):
     """Place resistors left to right with bodies top-aligned.
 
@@ -204,28 +186,28 @@ def draw():
     x = next(slot)
     via1(x, y_well)
     supply.reach(x)
-    wire("vdd", x, [("well", "vdd")], pin=PIN_Y)
-    wire("pdn", next(slot), [("logic_n_gate", "pdn"), ("logic_p_gate", "pdn")], pin=PIN_Y)
-    wire("vbnc", next(slot), [("logic_n", "vbnc"), ("logic_n_gate", "vbnc"), ("cascode", "vbnc")], pin=PIN_Y)
-    wire("pdn_b", next(slot), [("logic_n", "pdn_b"), ("logic_n_gate", "pdn_b"), ("logic_p", "pdn_b"),
+    trunk("vdd", x, [("well", "vdd")], pin=PIN_Y)
+    trunk("pdn", next(slot), [("logic_n_gate", "pdn"), ("logic_p_gate", "pdn")], pin=PIN_Y)
+    trunk("vbnc", next(slot), [("logic_n", "vbnc"), ("logic_n_gate", "vbnc"), ("cascode", "vbnc")], pin=PIN_Y)
+    trunk("pdn_b", next(slot), [("logic_n", "pdn_b"), ("logic_n_gate", "pdn_b"), ("logic_p", "pdn_b"),
                                ("logic_p_gate", "pdn_b")])
-    wire("pdn_t", next(slot), [("logic_n", "pdn_t"), ("logic_n_gate", "pdn_t"), ("logic_p", "pdn_t")])
-    wire("vbp", next(slot), [("ncascode", "vbp"), ("logic_p", "vbp"), ("mirror_gate", "vbp"), ("cascode", "vbp")])
-    wire("vpc", next(slot), [("ncascode", "vpc"), ("logic_p", "vpc"), ("logic_p_gate", "vpc"),
+    trunk("pdn_t", next(slot), [("logic_n", "pdn_t"), ("logic_n_gate", "pdn_t"), ("logic_p", "pdn_t")])
+    trunk("vbp", next(slot), [("ncascode", "vbp"), ("logic_p", "vbp"), ("mirror_gate", "vbp"), ("cascode", "vbp")])
+    trunk("vpc", next(slot), [("ncascode", "vpc"), ("logic_p", "vpc"), ("logic_p_gate", "vpc"),
                              ("cascode_gate", "vpc")])
     for net in ("nmid", "npull", "nbias"):
-        wire(net, next(slot), [("copies", net), ("ncascode", net)])
+        trunk(net, next(slot), [("copies", net), ("ncascode", net)])
     for net in ("pn", "pdg", "pref", "pc"):
-        wire(net, next(slot), [("mirror", net), ("cascode", net)])
+        trunk(net, next(slot), [("mirror", net), ("cascode", net)])
 
-    wire("ibias", next(slot), [("ncascode_gate", "ibias"), ("logic_n", "ibias"), ("resistors", "ibias")],
+    trunk("ibias", next(slot), [("ncascode_gate", "ibias"), ("logic_n", "ibias"), ("resistors", "ibias")],
          pin=PIN_Y)
 
     # Trunks at the resistors' heads
-    wire("ngate", head["ibias"], [("copies_gate", "ngate"), ("ncascode", "ngate"), ("resistors_bottom", "ngate")])
-    wire("vdeg", head["vdeg"], [("reference", "vdeg"), ("resistors", "vdeg")])
+    trunk("ngate", head["ibias"], [("copies_gate", "ngate"), ("ncascode", "ngate"), ("resistors_bottom", "ngate")])
+    trunk("vdeg", head["vdeg"], [("reference", "vdeg"), ("resistors", "vdeg")])
     for net in ("vbnraw", "vbdraw"):
-        wire(net, head[net], [("reference", net), ("reference_gate", net), ("resistors", net), ("cascode", net)])
+        trunk(net, head[net], [("reference", net), ("reference_gate", net), ("resistors", net), ("cascode", net)])
 
     # Filter capacitors right of the band, stacked, bottom plates on a vss strip
     # The top plates reach their trunks on met4 across the strip, so that the strip can join both
@@ -252,12 +234,11 @@ def draw():
 
     # Filtered outputs, each from its resistor and pull-down to its capacitor's top plate
     for net, x, cy in (("vbn", x_vbn, y_low), ("vbd", x_vbd, y_high)):
-        wire(net, x, [("resistors", net), ("logic_n", net)], pin=PIN_Y)
+        trunk(net, x, [("resistors", net), ("logic_n", net)], pin=PIN_Y)
         rect("met3", x - 0.2, PIN_Y, x + 0.2, cy)
         via3(x, cy)
         rect("met4", x - 0.2, cy - 1.0, cx + top_plate[0] + 0.5, cy + 1.0)
 
-    check_trunks()
     draw_tracks()
 
 

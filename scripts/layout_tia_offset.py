@@ -224,26 +224,6 @@ def draw():
     return half, y_well, [y0, y1, y12]
 
 
-TRUNKS = []
-
-
-def wire(net, x, keys, extra=()):
-    """Trunk of one net over the listed tracks, also reaching the heights in extra."""
-    ys = [tracks[key].y for key in keys] + list(extra)
-    trunk(net, x, keys)
-    if extra:
-        rect("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-    TRUNKS.append((net, x, min(ys) - 0.2, max(ys) + 0.2))
-
-
-def check_trunks():
-    """Stop on two trunks of different nets closer than the met3 pitch where they overlap."""
-    for i, (net, x, low, high) in enumerate(TRUNKS):
-        for other, x2, low2, high2 in TRUNKS[i + 1:]:
-            if net != other and abs(x - x2) < 0.7 and low < high2 + 0.3 and low2 < high + 0.3:
-                raise SystemExit(f"layout: trunks of {net} and {other} clash at x {x:.2f}, y {max(low, low2):.2f}")
-
-
 def place_capacitors(half, y_base):
     """Place the Miller array and the sg filter right of the rows, and join their plates."""
     x_left = half + 3.0
@@ -279,48 +259,48 @@ def connect(half, y_well, taps, caps):
     _, y_filter_low, y_filter_high, x_filter_top = caps["filter"]
 
     # Resistor heads up to their rows
-    wire("sscopy", -36.0, [("sec_copy", "sscopy"), ("sec", "sscopy")])
-    wire("sprec", 13.0, [("pre", "sprec"), ("bias", "sprec")])
-    wire("scopy", middle("chain", 1), [("chain_bottom", "scopy"), ("sink", "scopy")])
-    wire("ssink", middle("chain", 6), [("chain_bottom", "ssink"), ("sink", "ssink")])
-    wire("ssec", middle("sections", 3), [("sections_bottom", "ssec"), ("sec", "ssec")])
-    wire("sovl", middle("sections", 4), [("sections_bottom", "sovl"), ("ovl", "sovl")])
-    wire("socopy", middle("sections", 11), [("sections_bottom", "socopy"), ("ovl", "socopy")])
+    trunk("sscopy", -36.0, [("sec_copy", "sscopy"), ("sec", "sscopy")])
+    trunk("sprec", 13.0, [("pre", "sprec"), ("bias", "sprec")])
+    trunk("scopy", middle("chain", 1), [("chain_bottom", "scopy"), ("sink", "scopy")])
+    trunk("ssink", middle("chain", 6), [("chain_bottom", "ssink"), ("sink", "ssink")])
+    trunk("ssec", middle("sections", 3), [("sections_bottom", "ssec"), ("sec", "ssec")])
+    trunk("sovl", middle("sections", 4), [("sections_bottom", "sovl"), ("ovl", "sovl")])
+    trunk("socopy", middle("sections", 11), [("sections_bottom", "socopy"), ("ovl", "socopy")])
 
     # Sink rows and the monitor
-    wire("xcopy", 16.0, [("sink", "xcopy"), ("sec", "xcopy"), ("ovl", "xcopy"), ("logic_n", "xcopy"),
+    trunk("xcopy", 16.0, [("sink", "xcopy"), ("sec", "xcopy"), ("ovl", "xcopy"), ("logic_n", "xcopy"),
                          ("divider", "xcopy")])
-    wire("pdiode", 17.0, [("logic_n", "pdiode"), ("divider", "pdiode"), ("divider_gate", "pdiode"),
+    trunk("pdiode", 17.0, [("logic_n", "pdiode"), ("divider", "pdiode"), ("divider_gate", "pdiode"),
                           ("logic_p", "pdiode")])
-    wire("pdiode_c", -1.0, [("bias", "pdiode_c"), ("logic_n", "pdiode_c")])
-    wire("sg3", 20.0, [("ovl_gate", "sg3"), ("bias", "sg3"), ("logic_n", "sg3"), ("logic_p", "sg3")])
+    trunk("pdiode_c", -1.0, [("bias", "pdiode_c"), ("logic_n", "pdiode_c")])
+    trunk("sg3", 20.0, [("ovl_gate", "sg3"), ("bias", "sg3"), ("logic_n", "sg3"), ("logic_p", "sg3")])
 
     # First stage
-    wire("gp", middle("input_p", 0), [("pair_a_gate", "gp"), ("pair_b_gate", "gp"), ("input_p_top", "gp")])
-    wire("gn", middle("input_n", 0), [("pair_a_gate", "gn"), ("pair_b_gate", "gn"), ("input_n_top", "gn")])
-    wire("tail", -30.5, [("bias", "tail"), ("pair_a", "tail"), ("pair_b", "tail")])
-    wire("f1", -27.5, [("pair_a", "f1"), ("pair_b", "f1"), ("fold_a", "f1"), ("fold_b", "f1"), ("middle_p", "f1")])
-    wire("f2", -28.3, [("pair_a", "f2"), ("pair_b", "f2"), ("fold_a", "f2"), ("fold_b", "f2"), ("middle_p", "f2")])
-    wire("o1", -13.0, [("bias_gate", "o1"), ("mirror_a", "o1"), ("mirror_b", "o1"), ("zero_bottom", "o1"),
+    trunk("gp", middle("input_p", 0), [("pair_a_gate", "gp"), ("pair_b_gate", "gp"), ("input_p_top", "gp")])
+    trunk("gn", middle("input_n", 0), [("pair_a_gate", "gn"), ("pair_b_gate", "gn"), ("input_n_top", "gn")])
+    trunk("tail", -30.5, [("bias", "tail"), ("pair_a", "tail"), ("pair_b", "tail")])
+    trunk("f1", -27.5, [("pair_a", "f1"), ("pair_b", "f1"), ("fold_a", "f1"), ("fold_b", "f1"), ("middle_p", "f1")])
+    trunk("f2", -28.3, [("pair_a", "f2"), ("pair_b", "f2"), ("fold_a", "f2"), ("fold_b", "f2"), ("middle_p", "f2")])
+    trunk("o1", -13.0, [("bias_gate", "o1"), ("mirror_a", "o1"), ("mirror_b", "o1"), ("zero_bottom", "o1"),
                        ("middle_p", "o1")])
-    wire("d2", -12.2, [("mirror_a", "d2"), ("mirror_a_gate", "d2"), ("mirror_b", "d2"), ("mirror_b_gate", "d2"),
+    trunk("d2", -12.2, [("mirror_a", "d2"), ("mirror_a_gate", "d2"), ("mirror_b", "d2"), ("mirror_b_gate", "d2"),
                        ("middle_p", "d2")])
-    wire("pb", -6.0, [("bias", "pb"), ("fold_a", "pb"), ("fold_a_gate", "pb"), ("fold_b", "pb"),
+    trunk("pb", -6.0, [("bias", "pb"), ("fold_a", "pb"), ("fold_a_gate", "pb"), ("fold_b", "pb"),
                       ("fold_b_gate", "pb"), ("logic_p", "pb")])
-    wire("pbl", -7.0, [("bias", "pbl"), ("middle_p", "pbl"), ("middle_p_gate", "pbl"), ("logic_p", "pbl")])
-    wire("vbpc", -16.5, [("bias", "vbpc"), ("middle_p_gate", "vbpc"), ("logic_p", "vbpc"),
+    trunk("pbl", -7.0, [("bias", "pbl"), ("middle_p", "pbl"), ("middle_p_gate", "pbl"), ("logic_p", "pbl")])
+    trunk("vbpc", -16.5, [("bias", "vbpc"), ("middle_p_gate", "vbpc"), ("logic_p", "vbpc"),
                          ("logic_p_gate", "vbpc")])
 
     # Logic between the NMOS and PMOS rows
-    wire("pdn_b", 28.2, [("logic_n", "pdn_b"), ("logic_n_gate", "pdn_b"), ("logic_p", "pdn_b"),
+    trunk("pdn_b", 28.2, [("logic_n", "pdn_b"), ("logic_n_gate", "pdn_b"), ("logic_p", "pdn_b"),
                          ("logic_p_gate", "pdn_b")])
-    wire("pdn_t", 30.8, [("logic_n", "pdn_t"), ("logic_n_gate", "pdn_t"), ("logic_p", "pdn_t")])
-    wire("lg_b", 32.0, [("logic_n", "lg_b"), ("logic_n_gate", "lg_b"), ("logic_p", "lg_b"), ("logic_p_gate", "lg_b")])
-    wire("lg_t", 33.0, [("logic_n", "lg_t"), ("logic_n_gate", "lg_t"), ("logic_p", "lg_t"), ("logic_p_gate", "lg_t")])
+    trunk("pdn_t", 30.8, [("logic_n", "pdn_t"), ("logic_n_gate", "pdn_t"), ("logic_p", "pdn_t")])
+    trunk("lg_b", 32.0, [("logic_n", "lg_b"), ("logic_n_gate", "lg_b"), ("logic_p", "lg_b"), ("logic_p_gate", "lg_b")])
+    trunk("lg_t", 33.0, [("logic_n", "lg_t"), ("logic_n_gate", "lg_t"), ("logic_p", "lg_t"), ("logic_p_gate", "lg_t")])
 
     # Miller capacitor: its top plate from the zero resistor on met4, its bottom plate on a met2 track
     # The track crosses the copy resistors' bodies, where no other met2 runs.
-    wire("cz", 10.7, [("zero_top", "cz")], extra=[y_bar])
+    trunk("cz", 10.7, [("zero_top", "cz")], reach=[y_bar])
     via3(10.7, y_bar)
     rect("met4", 10.7 - 0.5, y_bar - 0.5, x_bar + 0.5, y_bar + 0.5)
     y_ctl = 18.0
@@ -374,10 +354,9 @@ def connect(half, y_well, taps, caps):
     y_edge = y_bottom - 0.2
     pins = {}
     for net, x, keys in ports:
-        wire(net, x, keys, extra=[y_bottom])
+        trunk(net, x, keys, reach=[y_bottom])
         label(net, "met3", x, y_edge + 0.5)
         pins[net] = (x, y_edge + 0.5)
-    check_trunks()
     return pins
 
 
