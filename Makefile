@@ -75,8 +75,9 @@ junction: layout
 
 # Write the datasheet's tables and plots from one signoff run, named by RUN
 RUN_ROOT ?= build/signoff
-datasheet: $(READY)
+datasheet: layout $(READY)
 	@test -n "$(RUN)" || { echo "make datasheet: name the run, for example RUN='the CI run of .ci/run at commit abc1234'"; exit 1; }
+	$(SIM) imon_curve --corner tt,ss_hot,ss_cold,ff_cold --at iavg=5e-5 -j 4 --out $(RUN_ROOT)/liftia.sim.imon_curve
 	$(PYTHON) scripts/plot_datasheet.py $(RUN_ROOT) doc/img --run "$(RUN)"
 	$(PYTHON) scripts/datasheet.py $(RUN_ROOT) --run "$(RUN)"
 

@@ -30,10 +30,6 @@ let imon_ua = -i(vimon) * 1e6
 let imon_error_pct = abs(imon_ua / (iavg_ideal * 1e5) - 1) * 100
 print imon_ua imon_error_pct
 
-* monitor against the photocurrent, for the datasheet's curve
-dc iphoto 5u 200u 5u
-write imon.raw i(vimon)
-
 * power-down, pin at the top of its range
 alterparam pdn=1
 reset

@@ -1,9 +1,10 @@
-Liftia output offset with the offset loop closed
+Liftia output offset with the offset loop closed, and the monitor's deviation at the same operating point
 
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
 .param iavg=100u pdn=0 lowgain=0
+.csparam iavg_ideal={iavg}
 
 vdd vdd 0 {vdd}
 vpdn pdn 0 {pdn*vdd}
@@ -17,5 +18,9 @@ op
 let vos_mv = (v(outp) - v(outn)) * 1000
 let vcm = (v(outp) + v(outn)) / 2
 print vos_mv vcm
+* monitor deviation from a tenth of the photocurrent, pin at 0.9 V (the fixture's vimon)
+let imon_ua = -i(vimon) * 1e6
+let imon_spread_pct = (imon_ua / (iavg_ideal * 1e5) - 1) * 100
+print imon_ua imon_spread_pct
 .endc
 .end

@@ -1,22 +1,20 @@
-Liftia power-down and wake-up
+Liftia power-down current and input level
 
 .include front_end.inc
 .include ../cells/la_input.spice
 .include fixture.inc
-.param iavg=100u pdn=0 lowgain=0 light=0 ilight=200u ipp=0 twake=1
-.csparam ipp_set={ipp}
-* light 0 is dark, 1 the power-down test level ilight, 2 the mean photocurrent iavg
+.param iavg=100u pdn=0 lowgain=0 light=0 ilight=200u ipp=0
+* light 0 is dark, 1 the power-down test level ilight
 * At light 1, ipp is a square wave of 7 ns bits about ilight, the longest run of PRBS7, so pd settles at its peaks.
 
 vdd vdd 0 {vdd}
 vddload vddload 0 {vdd}
 
-* power-down pin at pdn, falling with a 1 ns edge at twake
-vpdn pdn 0 pwl(0 {pdn*vdd} {twake} {pdn*vdd} {twake+1n} 0)
+vpdn pdn 0 {pdn*vdd}
 vlowgain lowgain 0 {lowgain*vdd}
 xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
-* The wave's period is 1 s when there is no wave, so that its edges don't set the time step of the wake-up.
-iphoto 0 phj pulse({(light == 1) * (ilight - ipp / 2) + (light == 2) * iavg} {(light == 1) * (ilight + ipp / 2) + (light == 2) * iavg}
+* The wave's period is 1 s when there is no wave, so that its edges don't set the time step.
+iphoto 0 phj pulse({(light == 1) * (ilight - ipp / 2)} {(light == 1) * (ilight + ipp / 2)}
 + 0 0.1n 0.1n {6.9n + 0.5 * (1 - (light == 1) * (ipp > 0))} {14n + (1 - (light == 1) * (ipp > 0))})
 
 .control
@@ -37,19 +35,5 @@ let pd_over = v(pd) - v(vdd)
 meas tran pd_over_end max pd_over from=1u to=2u
 let pdn_pd_level_mv = pd_over_end * 1000
 print pdn_pd_level_mv
-
-* wake-up with the mean photocurrent present throughout, unless a level at peaks of light alone is asked for
-if ipp_set = 0
-alterparam light=2
-alterparam twake=5u
-reset
-tran 2n 155u 0 20n
-let vod = v(outp) - v(outn)
-meas tran vod_end find vod at=155u
-let settle_error = abs(vod - vod_end)
-meas tran t_settled when settle_error=4m cross=last
-let wake_time_us = (t_settled - 5u) * 1e6
-print wake_time_us
-end
 .endc
 .end

@@ -290,3 +290,13 @@ The first drawing of tia_filter placed the lowgain inverter's 2 um PMOS in one r
 units, with their drain tracks over the diffusion. The short unit's drain stripe then ran up past its own
 gate bar to reach the track, and lvs found lowgain and hioff as one net. The row now takes its drain tracks
 under the diffusion, as the core's logic rows do.
+
+Offset read from an unsettled operating point
+---------------------------------------------
+With the whole IP extracted, the CI run at 5567f59 read -24.6 mV of output offset at ff_cold, 5 uA (3 sigma
+of 30 samples) against 4 mV. One sample in a `signoff sim` run of the offset bench at ff_cold, 5 uA, read
+-42.3 mV. There Newton, gmin stepping and source stepping all failed, and ngspice took the operating point
+from a transient of its default 10 us. The offset loop's Miller capacitor slews for longer than that, so the
+point was read before the loop had settled; a power-up transient of 300 us from 0 V on the same sample read
+0.004 mV. The circuit was not changed. Every configuration now sets ngspice's operating-point transient to
+200 us in 100 ns steps, and the same sample reads 0.006 mV.

@@ -210,10 +210,10 @@ def supply_gain(spec, footnote):
     return "datasheet_supply.png", finish(figure, footnote)
 
 
-def monitor(spec, footnote):
+def monitor(curves, footnote):
     figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.4))
     for index, corner in enumerate(CORNERS):
-        path = spec / "imon" / f"{corner}_iavg_5e-05" / "imon.raw"
+        path = curves / f"{corner}_iavg_5e-05" / "imon.raw"
         try:
             photocurrent, traces = raw.read(path, ["i(vimon)"], plot="DC transfer characteristic")
         except raw.RawError as error:
@@ -251,9 +251,13 @@ def main():
 
     try:
         figures = []
-        for draw in (transimpedance, eye, noise, error_ratio, supply_gain, monitor):
+        for draw in (transimpedance, eye, noise, error_ratio, supply_gain):
             print(f"plot_datasheet: drawing {draw.__name__.replace('_', ' ')}", flush=True)
             figures.append(draw(spec, footnote))
+        # the monitor's sweep is no row's bench, so make datasheet runs it beside the run it names
+        print("plot_datasheet: drawing monitor", flush=True)
+        curves = arguments.run_root / "liftia.sim.imon_curve" / "spec" / "imon_curve"
+        figures.append(monitor(curves, footnote))
     except (PlotError, EyeError, MeasureError, sim.SimError) as error:
         print(f"plot_datasheet: error: {error}", file=sys.stderr)
         return 1
