@@ -300,3 +300,18 @@ from a transient of its default 10 us. The offset loop's Miller capacitor slews 
 point was read before the loop had settled; a power-up transient of 300 us from 0 V on the same sample read
 0.004 mV. The circuit was not changed. Every configuration now sets ngspice's operating-point transient to
 200 us in 100 ns steps, and the same sample reads 0.006 mV.
+
+Supply gain lost with every block extracted
+-------------------------------------------
+With every block and the top level extracted, the largest supply gain from 100 kHz to 100 MHz read
+-18.85 dB at ss_cold, 200 uA (CI run at 42ef15b) against the design's -20 dB; it had read -20.37 dB with
+tia_core alone extracted. In `signoff sim` runs at ss_cold, 200 uA, with one block at a time left as its
+schematic, tia_offset's extraction cost 1.3 dB and tia_core's 0.6 dB, and dropping all of tia_offset's
+extracted capacitors gave back 1.5 dB, spread over many small couplings to sg, ctl, pd and the loop's inputs,
+none above 0.2 dB alone. The maximum lay at the top of the band, where the schematic itself read -21.1 dB:
+rep followed vddl's ripple almost fully through the replica filter, while rgcm followed it only in part
+(0.225 against 0.190 of vdd at 95 MHz). A tenth of the replica filter now returns to vss (45 x 45 um to vddl
+and 13.5 x 13.5 um to vss, the same 4.4 pF). On the schematic the share was scanned from 0 to 17 %; the worst
+case moved to -25.3 dB, and above about 12 % the maximum moved down to 8 to 18 MHz and grew again. With the
+whole IP extracted, `signoff sim` reads -22.0 dB at worst (ss_cold, 200 uA) at the four corners and -21.2 dB
+(ff_hot_high) at the crossings, and the fault booster_rail_capacitor again reads -15.9 dB.

@@ -116,12 +116,16 @@ def draw():
     bottom = -gap
     buffer = Block("tia_buffer", 0, bottom, hang=True)
     core = Block("tia_core", buffer.box[2] + gap, bottom, hang=True)
-    cf = drawing.cells["cf"]
-    (cx0, cy0), (cx1, cy1) = cf.bounding_box()
-    cf_origin = (core.box[2] + gap - cx0, bottom - cy1)
-    drawing.place(cf, *cf_origin)
-    top_plate, bottom_plate = mim_plates(cf, cf_origin)
-    filter_block = Block("tia_filter", cf_origin[0] + cx1 + gap, bottom, hang=True)
+    # the replica filter's two capacitors, the larger to vddl and the smaller to vss, side by side
+    plates, x = {}, core.box[2] + gap
+    for name in ("cf", "cfs"):
+        cell = drawing.cells[name]
+        (cx0, cy0), (cx1, cy1) = cell.bounding_box()
+        origin = (x - cx0, bottom - cy1)
+        drawing.place(cell, *origin)
+        plates[name] = mim_plates(cell, origin)
+        x = origin[0] + cx1 + gap
+    filter_block = Block("tia_filter", x, bottom, hang=True)
     top = channel + gap
     # The offset block's shift keeps its pins off the columns of the core's and the followers' pins.
     offset = Block("tia_offset", 0.95, top)
@@ -162,11 +166,13 @@ def draw():
         x, y = buffer.pin(pin)
         nets[net].drop(x, y, None if jog is None else x + jog)
 
-    # Replica filter capacitor, its top plate on rep and its bottom plate on vddl
-    (x0, _), (x1, y1) = top_plate
-    nets["rep"].drop((x0 + x1) / 2, y1 - 0.5, width=1.0, pin_via=False)
-    (x0, _), (x1, y1) = bottom_plate
-    nets["vddl"].drop((x0 + x1) / 2, y1 - 0.5, pin_via=False)
+    # Replica filter capacitors, their top plates on rep and their bottom plates on vddl and vss
+    for name, bottom_net in (("cf", "vddl"), ("cfs", "vss")):
+        top_plate, bottom_plate = plates[name]
+        (x0, _), (x1, y1) = top_plate
+        nets["rep"].drop((x0 + x1) / 2, y1 - 0.5, width=1.0, pin_via=False)
+        (x0, _), (x1, y1) = bottom_plate
+        nets[bottom_net].drop((x0 + x1) / 2, y1 - 0.5, pin_via=False)
 
     # Rail filter, every pin on its right edge but lowgain
     for pin, net, width in (("vss", "vss", 0.6), ("vddl", "vddl", 0.6), ("vddb", "vddb", 0.6), ("vdd", "vdd", 0.6),
@@ -213,8 +219,9 @@ def main():
     for block in BLOCKS:
         print(f"layout: drawing {block}")
         subprocess.run([sys.executable, str(ROOT / "scripts" / f"layout_{block}.py")], check=True)
-    print("layout: generating the replica filter capacitor with Magic")
-    drawing.cells = generate_devices("liftia", other={"cf": ("cap_mim_m3_1", "w 47 l 47")})
+    print("layout: generating the replica filter capacitors with Magic")
+    drawing.cells = generate_devices("liftia", other={"cf": ("cap_mim_m3_1", "w 45 l 45"),
+                                                      "cfs": ("cap_mim_m3_1", "w 13.5 l 13.5")})
     print("layout: placing and wiring liftia")
     draw()
     check_clashes()

@@ -13,7 +13,8 @@ iphoto 0 phj dc {iavg} ac 1
 xbias ibias vbn vbnc vbd pdn vdd 0 tia_bias
 xfilter vdd vddl vddb lowgain 0 tia_filter
 xcore pd boost boost boostr boostr rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vdd 0 tia_core
-xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcfs rep 0 sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 xbuf postp postn outp outn vbn vdd 0 tia_buffer
 xoffset outp outn ctl sg sg2 pd imon boostr vbn vbnc vbd pdn lowgain vdd 0 tia_offset
 
