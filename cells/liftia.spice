@@ -16,10 +16,10 @@ xfilter vdd vddl vddb lowgain vss tia_filter
 xcore pd boostm cgatem boostr cgater rgcm rep postp postn sg sg2 vbn vbd pdn lowgain vddl vddb vdd vss tia_core
 
 * replica filter, about 22 MHz against the 1.6 kohm replica load
-* Most of it returns to vddl, the rail of both loads, so rep follows the same ripple as rgcm. A tenth
+* Most of it returns to vddl, the rail of both loads, so rep follows the same ripple as rgcm. 8 %
 * returns to vss: above the filter's corner rgcm follows vddl only in part, through its own capacitance
 * to vss, and this part makes rep follow it alike. On the schematic, with the share scanned from 0 to
-* 17 %, this tenth took the worst in-band supply gain from -21.1 to -25.3 dB (ss_cold, 200 uA).
+* 17 %, this 8 % took the worst in-band supply gain from -21.1 to -25.3 dB (ss_cold, 200 uA).
 xcf rep vddl sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcfs rep vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
 

@@ -310,7 +310,7 @@ schematic, tia_offset's extraction cost 1.3 dB and tia_core's 0.6 dB, and droppi
 extracted capacitors gave back 1.5 dB, spread over many small couplings to sg, ctl, pd and the loop's inputs,
 none above 0.2 dB alone. The maximum lay at the top of the band, where the schematic itself read -21.1 dB:
 rep followed vddl's ripple almost fully through the replica filter, while rgcm followed it only in part
-(0.225 against 0.190 of vdd at 95 MHz). A tenth of the replica filter now returns to vss (45 x 45 um to vddl
+(0.225 against 0.190 of vdd at 95 MHz). 8 % of the replica filter now returns to vss (45 x 45 um to vddl
 and 13.5 x 13.5 um to vss, the same 4.4 pF). On the schematic the share was scanned from 0 to 17 %; the worst
 case moved to -25.3 dB, and above about 12 % the maximum moved down to 8 to 18 MHz and grew again. With the
 whole IP extracted, `signoff sim` reads -22.0 dB at worst (ss_cold, 200 uA) at the four corners and -21.2 dB
