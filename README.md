@@ -134,7 +134,7 @@ Every block and the top level are drawn, each by a short script of its own: scri
 
 | Cell | Area (um2) | Matching |
 |---|---|---|
-| liftia | 110,990 (312.0 x 355.7 um) | blocks under and over one channel, the replica filter MIM |
+| liftia | 110,990 (312.0 x 355.7 um) | blocks under and over one channel, the replica filter's two MIMs |
 | tia_offset | 41,060 | OTA pair, its NMOS mirror and PMOS loads as common-centroid quads with dummies; divider row with xmpout in the middle; loop-sink rows with the monitor copies in their middle; Miller capacitor as 4 x 4 MIM units |
 | tia_filter | 12,406 | rail capacitors as rows of 10 x 10 um nfet_01v8 gates |
 | tia_core | 8,389 | main and replica as a common-centroid pair with dummies, post-amplifier quad |
@@ -144,7 +144,7 @@ Every block and the top level are drawn, each by a short script of its own: scri
 
 The areas are the cells' bounding boxes, from `signoff run signoff/top.toml` and `signoff run signoff/la_input.toml` on the sources of commit 8a20b7b. The datasheet's Drawn blocks section gives each cell's wiring capacitance and checks from the run that it names.
 
-The top level hangs tia_buffer, tia_core, the replica filter MIM and tia_filter under a routing channel and stands tia_offset and tia_bias on it. Every block's pins are met3 stubs. A met4 wire runs from each pin straight to its net's met3 track in the channel, over the blocks, none of which uses met4 away from its MIMs. tia_offset is shifted by 0.95 um so that its pins stand off the columns of the pins below, and where a rising and a falling wire still share a column, the rising net takes the lower track (vdd under pdn, and outp under vbnc). The loop-break pins of tia_core (boostm with cgatem, boostr with cgater) are joined by short met4 straps where they lie. The IP's pins (pd, outp, outn, imon, ibias, pdn, lowgain, vdd and vss) are labelled on met3 where their tracks meet the left edge. The script stops on any two met4 wires or met3 tracks of different nets that come closer than the spacing rule.
+The top level hangs tia_buffer, tia_core, the replica filter's two MIMs (the larger to vddl, the smaller to vss) and tia_filter under a routing channel and stands tia_offset and tia_bias on it. Every block's pins are met3 stubs. A met4 wire runs from each pin straight to its net's met3 track in the channel, over the blocks, none of which uses met4 away from its MIMs. tia_offset is shifted by 0.95 um so that its pins stand off the columns of the pins below, and where a rising and a falling wire still share a column, the rising net takes the lower track (vdd under pdn, and outp under vbnc). The loop-break pins of tia_core (boostm with cgatem, boostr with cgater) are joined by short met4 straps where they lie. The IP's pins (pd, outp, outn, imon, ibias, pdn, lowgain, vdd and vss) are labelled on met3 where their tracks meet the left edge. The script stops on any two met4 wires or met3 tracks of different nets that come closer than the spacing rule.
 
 ![liftia layout](doc/img/layout_liftia.png)
 
@@ -204,7 +204,7 @@ You need the `signoff` command, the project's sign-off tool, installed on this m
 | `make headroom` | lists Vds - Vdsat of every MOS at ss_cold and ss_hot, in both modes, at the operating point of the ac bench's own deck, with the switches, clamps, inverters and MOS capacitors marked by their role and RB's drop from vddb (`make headroom-crossings` at the crossings) |
 | `make crossings` | runs the block and whole-circuit benches at the crossings and writes their table into doc/crossings.rst |
 | `make junction` | compares the followers' estimated p-well junction with the kit's diode in the ac bench at every corner and crossing |
-| `make datasheet RUN="..."` | writes the tables of doc/datasheet.rst and the results above, and the datasheet's plots in doc/img, from the sign-off run under build/signoff (or `RUN_ROOT`); `RUN` names that run |
+| `make datasheet RUN="..."` | writes the tables of doc/datasheet.rst and the results above, and the datasheet's plots in doc/img, from the sign-off run under build/signoff (or `RUN_ROOT`); `RUN` names that run. It first runs the monitor's photocurrent sweep (benches/imon_curve.sp, which no row reads) at the four corners beside that run |
 | `make tables` | builds the gm/ID and fT tables in build/tables and their plots in doc/img |
 
 Every make target that runs Python first makes build/venv from requirements.txt (numpy, scipy, matplotlib, spicelib, control, gdstk, pytest), again whenever requirements.txt is newer, and puts it first on the PATH of its own steps and of signoff's scripts. `make` and `make test` therefore work on a fresh clone with nothing installed but the tools above and `python3`. .ci/run checks those tools and calls `make test`. Raw files are read through model/raw.py with spicelib's RawRead, a maintained reader of ngspice raw files.
