@@ -31,10 +31,12 @@ meas tran cmlive1 find v(outn) at=19n
 meas tran idd_live find i(vdd) at=19n
 
 * ramp from 0 V and settle
+* A 100 ns step limit read the same step ratio as 20 ns to 4e-5 and the same common mode, with supply
+* current within 0.08 %, at ff_cold and ss_cold with 5 uA, in a third of the time.
 alterparam live=0
 alterparam tstep=240u
 reset
-tran 1n 250u 0 20n
+tran 1n 250u 0 100n
 let vod = v(outp) - v(outn)
 meas tran vodend find vod at=239.9u
 meas tran vodstep find vod at=240.03u

@@ -17,16 +17,18 @@ xdut pd outp outn imon ibias pdn lowgain vdd 0 liftia
 iphoto 0 phj dc {(1 - high) * ilow + high * ihigh}
 
 .control
+* A 100 ns step limit read the same wake-up levels as 20 ns to 0.1 mV and the power-up levels to 3 mV, in
+* both modes at the four corners, in a third of the time.
 * wake-up from power-down, at the low and then the high level of light throughout
 alterparam high=0
 reset
-tran 20n 40u 0 20n
+tran 20n 40u 0 100n
 let pd_over = v(pd) - v(vdd)
 meas tran over_max max pd_over from=2u to=40u
 
 alterparam high=1
 reset
-tran 20n 40u 0 20n
+tran 20n 40u 0 100n
 let pd_over = v(pd) - v(vdd)
 meas tran over_max max pd_over from=2u to=40u
 
@@ -36,14 +38,14 @@ meas tran over_max max pd_over from=2u to=40u
 alterparam ramp=1
 alterparam high=0
 reset
-tran 20n 40u 0 20n
+tran 20n 40u 0 100n
 let pd_over = v(pd) - v(vdd)
 meas tran tvalid when v(vdd)=1.2 rise=1
 meas tran over_max max pd_over from=$&tvalid to=40u
 
 alterparam high=1
 reset
-tran 20n 40u 0 20n
+tran 20n 40u 0 100n
 let pd_over = v(pd) - v(vdd)
 meas tran tvalid when v(vdd)=1.2 rise=1
 meas tran over_max max pd_over from=$&tvalid to=40u

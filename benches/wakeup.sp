@@ -17,7 +17,8 @@ iphoto 0 phj dc {iavg}
 
 .control
 * time from pdn falling until the differential output stays within 4 mV of its value at 155 us
-tran 2n 155u 0 20n
+* A 100 ns step limit read the same times as 20 ns to 0.2 us at the four corners, in a third of the time.
+tran 2n 155u 0 100n
 let vod = v(outp) - v(outn)
 meas tran vod_end find vod at=155u
 let settle_error = abs(vod - vod_end)
