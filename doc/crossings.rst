@@ -78,6 +78,14 @@ extracted, they read: hi_transimpedance 54.8 dBohm or more (ff_hot_low, 1 mA), h
 (ss_cold_low) and mode_change 12.2 us at most (tt_high). In the same run the normal mode's bandwidth reads
 597 MHz at ff_hot_high, below the figure above because of the mode's switches and the redrawn core.
 
+With every block and the top level drawn and extracted, ``signoff run signoff/crossings.toml`` in the CI run
+of ``.ci/run`` at commit 9604690 ended in SIGNOFF PASS. Its worst figures are 580 MHz of bandwidth
+(ff_hot_high), 65.1 dBohm (ss_hot_low), 1.00 dB of peaking (ff_hot_high), 393 nA of noise (ss_hot_low), 24.3
+ps of jitter (ff_hot_high), 84.6 deg of offset-loop margin (ff_hot_high), a supply gain of -21.2 dB in the band
+(ff_hot_high) and -9.1 dB above it (ff_cold_high), 0.31 uA in power-down (ff_hot_low), a wake-up time of 33.6
+us (ff_cold_high) and a model agreement of 4.5 % (ss_hot_low). The table of ``make crossings`` below was not
+run again on these sources.
+
 Two cases failed on the way, and each was mended and kept:
 
 .. list-table::
@@ -102,8 +110,10 @@ The followers' p-well junction estimate was compared with the kit's diode at eve
 by ``make junction`` at commit 6204aa6. The estimate gives at most 0.14 % more bandwidth than the diode
 (ff_cold_high) and never less peaking, so it flatters neither by more than 2 %. That comparison was of the
 planned 140 um2 well with no layout. For the drawn well (66.4 um2, of which extraction holds 8 fF, and 29 fF
-in the bench fixture) ``make junction`` on the sources of commit 42ef15b did not complete, because ngspice
-found no operating point with the kit's diode at ff_cold with 200 uA, so no comparison stands for it.
+in the bench fixture) ``make junction`` on the sources of commit 9604690 compared 36 points (tt, ss_hot,
+ss_cold and five crossings): the estimate gives at most 0.06 % more bandwidth and at most 1.01 % less peaking
+than the kit's diode. At ff_cold with 200 uA and at ff_cold_high ngspice found no operating point with the
+kit's diode, so no comparison stands there and the script fails.
 
 Each drawn block's own bench was run once at the seven crossings, outside CI, on its extraction, with
 ``signoff sim`` of a scratch configuration that held the crossings and the five blocks (sources of commit

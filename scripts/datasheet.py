@@ -32,7 +32,9 @@ PLOTS = {
                          "1e-12, from the model.",
     "datasheet_supply.png": "Gain from vdd to the differential output at 200 uA average, one curve a corner.",
     "datasheet_monitor.png": "Monitor current against the average photocurrent (5 to 200 uA) and its error against "
-                             "a tenth of it, one curve a corner.",
+                             "a tenth of it, one curve a corner. No row reads this DC sweep (benches/imon_curve.sp), "
+                             "so make datasheet runs it with signoff sim on the same sources, beside the run named "
+                             "here.",
 }
 
 # Figures of the model bench, with their labels and units

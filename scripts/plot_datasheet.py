@@ -257,7 +257,8 @@ def main():
         # the monitor's sweep is no row's bench, so make datasheet runs it beside the run it names
         print("plot_datasheet: drawing monitor", flush=True)
         curves = arguments.run_root / "liftia.sim.imon_curve" / "spec" / "imon_curve"
-        figures.append(monitor(curves, footnote))
+        figures.append(monitor(curves, f"Drawn by scripts/plot_datasheet.py from signoff sim of imon_curve beside "
+                                       f"{arguments.run.strip()}"))
     except (PlotError, EyeError, MeasureError, sim.SimError) as error:
         print(f"plot_datasheet: error: {error}", file=sys.stderr)
         return 1
