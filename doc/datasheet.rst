@@ -666,7 +666,9 @@ The rows pdn_current, pdn_pd_level and wake_time below give the supply current i
 200 uA of light, and the time until the output has settled within 4 mV. The rows wake_pd_level and
 powerup_pd_level give the highest pd level above vdd over the wake-up and over the power-up from 0 V, with 5
 and 200 uA of light. The power-up row is read once vdd has passed 1.2 V. Below that no PMOS of the IP is on at
-ss_cold, and pd rides the clamp's drain junction, at most about 0.8 V above the rising supply.
+ss_cold, and pd rides the clamp's drain junction, at most about 0.8 V above the rising supply. The row holds
+for the bench's 10 us ramp of vdd. With a 100 ns ramp and 200 uA of light it fails, because pd stays on
+that junction until the sinks turn on.
 
 Average-current monitor
 ~~~~~~~~~~~~~~~~~~~~~~~
