@@ -668,7 +668,7 @@ powerup_pd_level give the highest pd level above vdd over the wake-up and over t
 and 200 uA of light. The power-up row is read once vdd has passed 1.2 V. Below that no PMOS of the IP is on at
 ss_cold, and pd rides the clamp's drain junction, at most about 0.8 V above the rising supply. The row holds
 for the bench's 10 us ramp of vdd. With a 100 ns ramp and 200 uA of light it fails, because pd stays on
-that junction until the sinks turn on.
+that junction until the latch turns the clamp on, which in that ramp comes only with vdd near 1.5 V.
 
 Average-current monitor
 ~~~~~~~~~~~~~~~~~~~~~~~
